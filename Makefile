@@ -1,0 +1,62 @@
+# Areflip build and verification
+
+CELLS   := tgate ota cmfb comparator bias phasegen
+CORNERS := tt ss_cold ff_hot
+CORNER  ?= tt
+SAMPLES ?= 30
+CONFIG  := signoff/areflip.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+INPUTS  := vin=-0.75,-0.21,0.09,0.62
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl known-corner sim corners mc check test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# phasegen carries its channel subcircuit
+build/xschem/phasegen.spice: $(wildcard xschem/phasegen_*.sch xschem/phasegen_*.sym)
+
+rtl: build/rtl/areflip_sequencer.vvp
+
+build/rtl/areflip_sequencer.vvp: rtl/areflip_sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+known-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "make: unknown corner '$(CORNER)'; the corners are $(CORNERS)" >&2; exit 2 ;; esac
+
+# one corner, the four test inputs
+sim: known-corner all
+	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0 --at $(INPUTS) --out build/sim/$(CORNER)
+
+# every corner, then mismatch at tt; the results files keep failures too
+corners: all
+	@mkdir -p results
+	set -o pipefail; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) convert --corner $$corner --samples 0 --at $(INPUTS) --out build/sim/$$corner || status=1; \
+	done 2>&1 | tee results/corners.txt; exit $${status:-0}
+
+mc: all
+	@mkdir -p results
+	set -o pipefail; signoff sim $(CONFIG) convert --corner tt --samples $(SAMPLES) --at $(INPUTS) --out build/sim/mc 2>&1 \
+	  | tee results/mc.txt
+
+test:
+	tclsh tests/all.tcl
+
+check: all
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	tclsh tests/all.tcl || status=1; exit $$status
+
+clean:
+	rm -rf build

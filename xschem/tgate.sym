@@ -1,0 +1,29 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 0 -20 0 {}
+L 4 20 0 40 0 {}
+L 4 -20 -10 20 10 {}
+L 4 -20 10 20 -10 {}
+L 4 -20 -10 -20 10 {}
+L 4 20 -10 20 10 {}
+L 4 0 -30 0 -5 {}
+L 4 0 5 0 30 {}
+L 4 -20 -40 -20 -30 {}
+L 4 -20 30 -20 40 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=inout}
+B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
+B 5 -2.5 -32.5 2.5 -27.5 {name=g dir=in}
+B 5 -2.5 27.5 2.5 32.5 {name=gb dir=in}
+B 5 -22.5 -42.5 -17.5 -37.5 {name=vdd dir=inout}
+B 5 -22.5 37.5 -17.5 42.5 {name=vss dir=inout}
+T {@symname} 25 -30 0 0 0.2 0.2 {}
+T {@name} 25 15 0 0 0.2 0.2 {}
+T {g} 5 -25 0 0 0.15 0.15 {}
+T {gb} 5 15 0 0 0.15 0.15 {}

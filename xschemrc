@@ -1,0 +1,4 @@
+# Project xschemrc: the kit's set-up, then this folder for the leaf cells
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem
+set netlist_type spice

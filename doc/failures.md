@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is a failure met while the first circuit was brought up, with its cause and the fix.
+
+## OTA, CMFB and bias
+
+**Hold margin of 35 degrees.** The PMOS cascodes were first 200/1 um. Their gate capacitance put a pole near 80 MHz at the cascode node and the hold-configuration margin fell to 35 degrees. The cascodes were shortened to L = 0.5 um (160/0.5), which moved the pole out.
+
+**Cascode bias drifting with temperature.** A triode-device (Sooch) cascode bias raised the cascode source levels by about 55 mV from -20 to 85 C, and at ss, 85 C the PMOS cascode left saturation. A plain diode replica drifted more. The cascode biases now drop 5 uA across a res_high_po_0p35 resistor, which drifts little.
+
+**Wrong sink split.** The tail mirror was drawn with L = 1 um and the sinks with L = 2 um, so the fixed part of each sink carried 37 uA instead of 15 uA and vbcm no longer matched the gate voltage the sinks needed. Every vbn-mirrored device now uses one 8.5/2 um unit.
+
+**CMFB common mode 28 to 38 mV high.** The CMFB first used the full-size tgate cell as its switch. The channel charge of those switches, dumped on the 33 fF refresh capacitors each period, shifted the output CM. Minimum LVT switches (n 0.42/0.15, p 0.42/0.35) fixed it.
+
+**Common-mode loop read as unstable.** Broken at the cmfb node, the CM loop gain was negative at DC: through the tail's output resistance, C1 and the input pair form a positive CM path above unity at DC. The CM loop is now broken at the OTA outputs with common-mode injection, where it is a single loop.
+
+**False operating points in the loop bench.** Hot, switch leakage beat the 1 TOhm DC paths and left the summing nodes at 0.3 V with the OTA off, and an unclamped CM servo found a -19 V solution. The DC paths are now 1 GH inductors (a short at DC, over 6 TOhm at 1 kHz) and the servo is clamped.
+
+## Comparator
+
+**Output glitch on decisions that stayed low.** Both internal nodes of the StrongARM latch dip to about 0.7 V together before one wins, so latch inputs that switch at vdd/2 both fired and q glitched for about 1 ns. The bench read a threshold of 199 mV from it. Inverters with a low switching point now sit in front of the NOR latch.
+
+**Decisions flipping over a 4 mV band.** ngspice's default charge tolerance of 10 fC left the regenerating latch numerically undecided near threshold. The comparator bench sets `chgtol=1e-16`.
+
+**Offset spread of about 18 mV.** Minimum-length latch devices gave an offset that the short integration barely divides. The latch devices are now 2/0.5 um, for 9 to 13 mV.
+
+**Threshold 14 mV high.** The input gate charge kicks the OTA's output impedance (modelled by 2 kOhm and 250 fF). A weaker tail made it worse. It is not fixed; the input area is a compromise between offset and kickback, and the threshold stays inside its 60 mV allowance.
+
+## Phase generator
+
+**A delay cell that stops ngspice.** sky130_fd_sc_hd__dlygate4sd3 contains a pfet_01v8_hvt of W 0.42 um and L 0.5 um for which the BSIM4 model stops with a fatal error at ss. The delay lines use clkdlybuf4s50 cells.
+
+**g and gb 0.15 ns apart.** With inv_2 on g and buf_2 on gb the two halves of a gate turned off up to 0.15 ns apart. clkinv_1 on g and clkbuf_2 on gb, both from one node, cross within 0.035 ns.
+
+**clk_seq before step 3 at ff_hot.** clk_seq rose 0.04 ns before the last step-3 gate had opened. A full clkdlybuf4s50 now sits between step 3 and clk_seq.
+
+**A calibrated window too slow to simulate.** The first phase generator held the window end to 4.7 to 5.2 ns at every corner with a ring oscillator counted over the clock's high phase, a 1-2-4-8 delay line and an enable latch in each channel (1557 transistors). Its own bench took 10 to 25 minutes a run and a conversion run would have taken about two hours. The window end is now a plain chain of eleven delay cells and the channels have no latch (about 460 transistors), which made a conversion run about ten times faster. The price is a window end of 8.4 ns at ss_cold, past the 6 ns target. The chain is long enough that an enable launched 3 ns after clk_seq still lands inside the window at ff_hot.
+
+**Bench flip-flops 1 ns late.** XSPICE d_dff models default to 1 ns output delays, so the bench's enables arrived 1 ns later than `enable_delay` said and gates reclosed after the window. The model sets its delays to 1 ps.
+
+## MDAC and benches
+
+**Bench DC paths to nodes that did not exist.** A bench element on `xmdac.sump` creates a new top-level node of that name rather than reaching the summing node inside the subcircuit, so the summing nodes and the CMFB node of the small-signal benches floated. The small-signal benches now build the MDAC from its parts (ota, cmfb, mdac_array), whose summing nodes and CMFB node are top-level nets.
+
+**Supply rejection of 24 dB in one mismatch sample.** With each summing node tied to vcm at DC, the OTA's offset drove its outputs to the rails and the small-signal point was wrong. The DC paths now come from a servo that closes the differential loop at DC and holds the summing-node common mode at vcm.
+
+**An all-off operating point.** Closing the loop at DC from each output to its summing node admits a solution with every node at 0 V, which the solver found. The servo that holds the summing-node common mode at vcm removes it.
+
+**Output stuck at 0 V after start-up in the hold configuration.** With the supply ramped and the MDAC held in its hold configuration from the start, the summing nodes start at 0 V, the input pair stays off and the outputs stay at 0 V. The converter never starts that way, because the sequencer holds the track configuration (outputs and summing nodes reset to vcm) while rst_n is low. The start-up bench now tracks until 3.5 us and then holds.
+
+**Convert runs of an hour and more.** Floating nodes (held capacitor plates, open switches) made ngspice take about twelve Newton iterations a time point. `rshunt=1e12` (a 1 TOhm path from every node, 3 uV of droop on a 250 fF plate over 1 us) brought that to about four, and KLU halved the matrix time.
