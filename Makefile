@@ -1,5 +1,7 @@
 # Areflip build and verification
 
+SHELL := /bin/bash
+
 CELLS   := tgate ota cmfb comparator bias phasegen
 CORNERS := tt ss_cold ff_hot
 CORNER  ?= tt
@@ -42,9 +44,9 @@ sim: known-corner all
 # every corner, then mismatch at tt; the results files keep failures too
 corners: all
 	@mkdir -p results
-	set -o pipefail; for corner in $(CORNERS); do \
+	set -o pipefail; { status=0; for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) convert --corner $$corner --samples 0 --at $(INPUTS) --out build/sim/$$corner || status=1; \
-	done 2>&1 | tee results/corners.txt; exit $${status:-0}
+	done; exit $$status; } 2>&1 | tee results/corners.txt
 
 mc: all
 	@mkdir -p results

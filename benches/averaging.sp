@@ -1,14 +1,16 @@
 Capacitor error averaging through two bit cycles, equal and 2% unequal pairs
 
+.include spice/areflip.spice
 .include spice/mdac.spice
 .include spice/wires.spice
 
 * The sequencer tracks 0.15 V differential, holds it, runs cycle 1 on pair A with D = 0 (residue
 * 0.3 V) and cycle 2 on pair B with D = +1 (residue -0.2 V); the bench forces those decisions.
-* The run is made with C1 to C4 equal and again with C2 and C4 2% larger. With averaging the mean
-* residue of cycle 2 barely moves, without it by about 6 mV.
-* Periods of the frame start at 0.2 us: hold 30, cycle 1 a1 31 and a2 32, cycle 2 a1 33 and a2 34.
-.param vin=0.15 wunit=7.75 wlarge=7.75 logic_delay=3n
+* One sequencer drives two converters, one with C1 to C4 equal and one with C2 and C4 2% larger:
+* (7.8286 + 0.15)^2 = 1.02 * (7.75 + 0.15)^2. With averaging the mean residue of cycle 2 barely
+* moves, without it by about 6 mV. The frame starts at 0.2 us: hold 30, cycle 1 a1 31 and a2 32,
+* cycle 2 a1 33 and a2 34.
+.param vin=0.15 wunit=7.75 wlarge=7.8286 logic_delay=3n
 
 vsupply vdd 0 {vdd}
 vcm_src cm_src 0 {vdd/2}
@@ -21,7 +23,8 @@ vqp_src qp_src cm_src 0.1
 rqp qp_src vqp 50
 vqn_src cm_src qn_src 0.1
 rqn qn_src vqn 50
-ibias vdd ibias 10u
+ibias_equal vdd ibias_equal 10u
+ibias_unequal vdd ibias_unequal 10u
 
 vinp_src inp_src cm_src {vin/2}
 rinp inp_src vinp 1k
@@ -31,13 +34,26 @@ rinn inn_src vinn 1k
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 
+xequal vinp vinn vrefp vrefn vcm vqp vqn ibias_equal clk
++ en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
++ en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
++ en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
++ en_din1 en_din2 en_rout en_rsum en_strobe
++ hi_equal lo_equal clk_seq vdd 0 areflip w1={wunit} w2={wunit} w3={wunit} w4={wunit}
+
+xunequal vinp vinn vrefp vrefn vcm vqp vqn ibias_unequal clk
++ en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
++ en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
++ en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
++ en_din1 en_din2 en_rout en_rsum en_strobe
++ hi_unequal lo_unequal clk_seq_unequal vdd 0 areflip w1={wunit} w2={wlarge} w3={wunit} w4={wlarge}
+
 * sequencer with forced decisions: hi rises in cycle 1's a2, so D1 = 0 and D2 = +1
 vrst rst 0 pwl(0 0 50n 0 50.2n {vdd})
 vhigh high_src 0 pwl(0 0 3.45u 0 3.4502u {vdd})
-abridge_in [clk_seq rst high_src] [d_clk_seq d_rst d_hi] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-abridge_low [off_src] [d_lo] to_logic
 voff off_src 0 0
+abridge_in [clk_seq rst high_src off_src] [d_clk_seq d_rst d_hi d_lo] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 adelay d_clk_seq d_clk_late sequencer_delay
 .model sequencer_delay d_buffer rise_delay={logic_delay} fall_delay={logic_delay}
 aseq [d_clk_late d_rst d_hi d_lo]
@@ -58,65 +74,20 @@ abridge_out
 +  en_din1 en_din2 en_rout en_rsum en_strobe] to_enable
 .model to_enable dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n input_load=2f
 
-xphase clk
-+ en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
-+ en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
-+ en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
-+ en_din1 en_din2 en_rout en_rsum en_strobe
-+ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
-+ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
-+ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
-+ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
-+ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
-+ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
-+ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq vdd 0 phasegen
-
-xmdac vinp vinn outp outn vrefp vrefn vcm
-+ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
-+ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
-+ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
-+ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
-+ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
-+ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
-+ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn vbcn vbcp vbcm vdd 0 mdac
-+ w1={wunit} w2={wlarge} w3={wunit} w4={wlarge}
-
-xbias ibias vbn vbcn vbcp vbcm vdd 0 bias
-* comparators as load only; the bench forces the decisions
-xhigh outp outn vqp vqn strobe hi high_b vdd 0 comparator
-xlow outn outp vqp vqn strobe lo low_b vdd 0 comparator
-
-xwires
-+ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
-+ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
-+ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
-+ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
-+ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
-+ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
-+ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq hi lo 0 areflip_wires
-
 .control
 set num_threads=1
 option klu rshunt=1e12
-save v(outp) v(outn)
+save v(xequal.outp) v(xequal.outn) v(xunequal.outp) v(xunequal.outn)
 tran 1n 3.7u
-let residue = v(outp) - v(outn)
-meas tran equal_first_a1 find residue at=3.399u
-meas tran equal_first_a2 find residue at=3.499u
-meas tran equal_second_a1 find residue at=3.599u
-meas tran equal_second_a2 find residue at=3.699u
-
-* 2% more area: (7.8286 + 0.15)^2 = 1.02 * (7.75 + 0.15)^2
-alterparam wlarge=7.8286
-reset
-tran 1n 3.7u
-let residue = v(outp) - v(outn)
-meas tran unequal_first_a1 find residue at=3.399u
-meas tran unequal_first_a2 find residue at=3.499u
-meas tran unequal_second_a1 find residue at=3.599u
-meas tran unequal_second_a2 find residue at=3.699u
+let equal = v(xequal.outp) - v(xequal.outn)
+let unequal = v(xunequal.outp) - v(xunequal.outn)
+meas tran equal_first_a1 find equal at=3.399u
+meas tran equal_first_a2 find equal at=3.499u
+meas tran equal_second_a1 find equal at=3.599u
+meas tran equal_second_a2 find equal at=3.699u
+meas tran unequal_first_a1 find unequal at=3.399u
+meas tran unequal_first_a2 find unequal at=3.499u
+meas tran unequal_second_a1 find unequal at=3.599u
+meas tran unequal_second_a2 find unequal at=3.699u
 .endc
 .end

@@ -34,7 +34,28 @@ Wire loads are plain capacitors in `spice/wires.spice`, instantiated by the SPIC
 
 Every figure below is from the schematic (leaf cells from xschem, levels in SPICE, no layout yet) and names the run that made it. `signoff sim` runs are single benches at single corners. Nothing is extracted and there is no model yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run | View |
+|---|---|---|---|---|
+| Conversion at tt, worst code error | 3 LSB | 1 LSB (codes 32, 378, 569, 908 for 32, 377, 569, 909) | `signoff sim signoff/areflip.toml convert --corner tt --samples 0 --at vin=-0.75,-0.21,0.09,0.62` | schematic |
+| Conversion at ss_cold, -0.75 V | 3 LSB | 0 LSB (code 32) | `... convert --corner ss_cold --samples 0 --at vin=-0.75` | schematic |
+| Power at tt | 0.8 mW | 0.344 mW (sequencer not included) | the tt conversion runs | schematic |
+| Output common mode at the hold | | -24 mV at tt, -28 mV at ss_cold | the conversion runs | schematic |
+| Residue error, ±0.8 V | 0.15 % | 0.056 % tt, 0.029 % ss_cold, 0.104 % ff_hot | `... residue --corner C` | schematic |
+| Amplify phase margin | 60 degrees | 68.2 tt, 68.3 ss_cold, 68.8 ff_hot | `... loop --corner C` | schematic |
+| Hold phase margin | 45 degrees | 52.1 tt, 49.6 ss_cold, 53.6 ff_hot | `... loop --corner C` | schematic |
+| CMFB phase margin | 45 degrees | 84.8 tt, 81.8 ss_cold, 86.1 ff_hot | `... loop --corner C` | schematic |
+| Supply rejection at 1 MHz, worst of 10 samples | 40 dB | 68.2 dB tt, 64.9 dB ss_cold, 70.0 dB ff_hot | `... supply --corner C` | schematic |
+| Start-up common-mode error | 25 mV | 9.4 mV tt, 12.5 mV ss_cold, 5.4 mV ff_hot | `... startup --corner C` | schematic |
+| Input-referred noise (.noise plus kT/C, an estimate) | 0.35 LSB | 0.146 tt, 0.128 ss_cold, 0.171 ff_hot | `... noise --corner C` | schematic |
+| Capacitor averaging, shift with C2 and C4 2 % larger | 1 mV | 0.07 mV tt | `... averaging --corner tt` | schematic |
+| Switch resistance, ss at 1.7 V | 2 kOhm | 1.78 kOhm at -20 C, 1.46 kOhm at 85 C | `... tgate --corner ss_cold --at temp=-20,85` | schematic |
+| OTA gain over ±0.425 V, ss at 1.7 V | 70 dB | 75.3 dB at -20 C, **68.2 dB at 85 C (missed)** | `... ota_gain --corner ss_cold --at temp=-20,85` | schematic |
+| OTA offset, seeds 1 to 5 | 3.6 mV | 2.73 mV worst | `... ota_offset --corner tt --samples 5` | schematic |
+| Comparator threshold, mean ± 3 sigma of 10 samples | 140 to 260 mV | 178.9 to 255.6 mV at ss_cold | `... comparator --corner ss_cold` | schematic |
+| Comparator decision at 1 mV | 20 ns | 3.5 ns at ss_cold | `... comparator --corner ss_cold` | schematic |
+| Phase generator window end | 4 to 6 ns | 4.8 ns ff_hot, 6.0 ns tt, **8.4 ns ss_cold (missed)** | `... phasegen --corner C` | schematic |
+
+The conversion at ss_cold and ff_hot for every input, and the five mismatch samples, come from CI's `signoff run`; its `spec/table.md` has every row.
 
 Rows that are not met, and the parts not built yet (layout, model, agreement bench, logic bench and flow, datasheet), are listed in `signoff/pending`.
 
@@ -51,4 +72,21 @@ The tools are those of the machine's image: ngspice 45 (with d_cosim and KLU), x
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run of each bench at ss_cold, measured with `signoff sim ... --corner ss_cold -j 1` on this machine while other runs shared it. The conversion run sets the bench's `minutes` (35).
+
+| Bench | CPU time | Runs in CI |
+|---|---|---|
+| convert | 15.7 min | 32 (4 inputs at 3 corners, 4 inputs in 5 samples) |
+| averaging | about 14 min at tt (two converters in one deck) | 3, and 3 more for its planted fault |
+| residue | 4.1 min | 3 |
+| phasegen | 4.4 min for both enable delays | 3 |
+| startup | 3.4 min | 3, and 3 more for its planted fault |
+| comparator | 69 s | 33 |
+| loop | 11 s | 3 |
+| ota_offset | 5 s a sample | 5 |
+| noise | 4 s | 3 |
+| ota_gain | 3 s for both temperatures | 1 |
+| supply | 2.4 s a sample | 30 |
+| tgate | 2 s for both temperatures | 1 |
+
+The conversion runs take about 8.5 CPU hours, so CI takes about an hour on eight cores against the 30 minutes planned. The conversion bench is slow because the phase generator and the switches are simulated as transistors at every edge; the phase generator was redesigned once for this (doc/failures.md).

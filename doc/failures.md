@@ -16,6 +16,8 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 **False operating points in the loop bench.** Hot, switch leakage beat the 1 TOhm DC paths and left the summing nodes at 0.3 V with the OTA off, and an unclamped CM servo found a -19 V solution. The DC paths are now 1 GH inductors (a short at DC, over 6 TOhm at 1 kHz) and the servo is clamped.
 
+**Output common mode 150 mV high at the hold.** The CMFB node carried the gates of the CMFB-steered sinks, about 1.35 pF against 200 fF of sense capacitance, so each refresh moved it by only 1.5 % and its time constant was about 67 periods. While the outputs were reset to vcm the node crept towards vbcm, and when the hold freed them the common mode jumped by 400 mV and was still 150 mV off at the comparator strobe. Six of the ten sink units now sit on vbn and four on the CMFB node (30 and 20 uA), and the refresh capacitors grew from 33 to 66 fF, which brings the time constant to about eight periods. The start-up error fell from 129 mV to 9.4 mV at tt.
+
 ## Comparator
 
 **Output glitch on decisions that stayed low.** Both internal nodes of the StrongARM latch dip to about 0.7 V together before one wins, so latch inputs that switch at vdd/2 both fired and q glitched for about 1 ns. The bench read a threshold of 199 mV from it. Inverters with a low switching point now sit in front of the NOR latch.
@@ -47,5 +49,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 **An all-off operating point.** Closing the loop at DC from each output to its summing node admits a solution with every node at 0 V, which the solver found. The servo that holds the summing-node common mode at vcm removes it.
 
 **Output stuck at 0 V after start-up in the hold configuration.** With the supply ramped and the MDAC held in its hold configuration from the start, the summing nodes start at 0 V, the input pair stays off and the outputs stay at 0 V. The converter never starts that way, because the sequencer holds the track configuration (outputs and summing nodes reset to vcm) while rst_n is low. The start-up bench now tracks until 3.5 us and then holds.
+
+**The averaging bench lost its sequencer in its second run.** The bench first ran the equal and the unequal capacitors one after the other with `alterparam` and `reset`, and d_cosim came back from the reset with no ports. One sequencer now drives two converters in one run.
 
 **Convert runs of an hour and more.** Floating nodes (held capacitor plates, open switches) made ngspice take about twelve Newton iterations a time point. `rshunt=1e12` (a 1 TOhm path from every node, 3 uV of droop on a 250 fF plate over 1 us) brought that to about four, and KLU halved the matrix time.
