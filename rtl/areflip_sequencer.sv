@@ -26,9 +26,8 @@ module areflip_sequencer (
     output logic       valid
 );
 
-    localparam int unsigned FRAME = 50;
-    localparam int unsigned HOLD = 30;
-    localparam int unsigned LAST = FRAME - 1;
+    localparam logic [5:0] HOLD = 6'd30;
+    localparam logic [5:0] LAST = 6'd49;
 
     // reset synchroniser: asserted at once, released on clk_seq
     logic [1:0] reset_sync;
@@ -59,13 +58,12 @@ module areflip_sequencer (
     logic [2:1] din;
     logic       rout, rsum, strobe;
     logic [4:1] first, second, other, spare, level;
-    logic [5:0] cycle;
     logic       phase_a2, pair_a;
 
-    // pair A amplifies in odd cycles, pair B in even ones
-    assign cycle = (count_next - 6'(HOLD) + 6'd1) >> 1;
+    // Cycle k takes periods 29 + 2k (a1) and 30 + 2k (a2). Pair A amplifies in odd cycles,
+    // which are the periods whose two low bits are equal.
     assign phase_a2 = ~count_next[0];
-    assign pair_a = cycle[0];
+    assign pair_a = count_next[1] ~^ count_next[0];
     assign first = pair_a ? 4'b0001 : 4'b0100;
     assign second = first << 1;
     assign other = pair_a ? 4'b0100 : 4'b0001;
@@ -74,6 +72,7 @@ module areflip_sequencer (
     always_comb begin
 
         {svcm, ssum, dout, dhi, dcm, dlo, din, rout, rsum, strobe} = '0;
+        level = '0;
 
         if (count_next < HOLD || count_next == LAST) begin
             din = 2'b11;
@@ -126,10 +125,10 @@ module areflip_sequencer (
             digit <= digit_next;
             {en_svcm, en_ssum, en_dout, en_dhi, en_dcm, en_dlo, en_din, en_rout, en_rsum, en_strobe}
                 <= {svcm, ssum, dout, dhi, dcm, dlo, din, rout, rsum, strobe};
-            valid <= (count == LAST - 1);
+            valid <= (count == LAST - 6'd1);
             if (decide)
                 sum <= sum_next;
-            if (count == LAST - 1)
+            if (count == LAST - 6'd1)
                 code <= 10'(sum_next >>> 1) + 10'd512;
         end
     end
