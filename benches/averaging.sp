@@ -1,14 +1,13 @@
 Capacitor error averaging through two bit cycles, equal and 2% unequal pairs
 
-.include spice/areflip.spice
 .include spice/mdac.spice
 .include spice/wires.spice
 
 * The sequencer tracks 0.15 V differential, holds it, runs cycle 1 on pair A with D = 0 (residue
 * 0.3 V) and cycle 2 on pair B with D = +1 (residue -0.2 V); the bench forces those decisions.
-* One sequencer drives two converters, one with C1 to C4 equal and one with C2 and C4 2% larger:
+* One sequencer drives two MDACs, one with C1 to C4 equal and one with C2 and C4 2% larger:
 * (7.8286 + 0.15)^2 = 1.02 * (7.75 + 0.15)^2. With averaging the mean residue of cycle 2 barely
-* moves, without it by about 6 mV. The frame starts at 0.2 us: hold 30, cycle 1 a1 31 and a2 32,
+* moves, without it by about 4 mV. The frame starts at 0.2 us: hold 30, cycle 1 a1 31 and a2 32,
 * cycle 2 a1 33 and a2 34.
 .param vin=0.15 wunit=7.75 wlarge=7.8286 logic_delay=3n
 
@@ -34,53 +33,70 @@ rinn inn_src vinn 1k
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 
-xequal vinp vinn vrefp vrefn vcm vqp vqn ibias_equal clk
+* One phase generator drives both MDACs, so both see the same switch edges; the comparators are
+* left out, because the bench forces the decisions. Each MDAC has its own bias.
+xphase clk
 + en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
 + en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
 + en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
 + en_din1 en_din2 en_rout en_rsum en_strobe
-+ hi_equal lo_equal clk_seq vdd 0 areflip w1={wunit} w2={wunit} w3={wunit} w4={wunit}
++ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
++ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
++ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
++ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
++ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
++ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
++ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
++ strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq vdd 0 phasegen
 
-xunequal vinp vinn vrefp vrefn vcm vqp vqn ibias_unequal clk
-+ en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
-+ en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
-+ en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
-+ en_din1 en_din2 en_rout en_rsum en_strobe
-+ hi_unequal lo_unequal clk_seq_unequal vdd 0 areflip w1={wunit} w2={wlarge} w3={wunit} w4={wlarge}
+xequal vinp vinn equal_outp equal_outn vrefp vrefn vcm
++ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
++ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
++ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
++ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
++ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
++ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
++ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
++ cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn_equal vbcn_equal vbcp_equal vbcm_equal vdd 0 mdac
++ w1={wunit} w2={wunit} w3={wunit} w4={wunit}
+xbias_equal ibias_equal vbn_equal vbcn_equal vbcp_equal vbcm_equal vdd 0 bias
+
+xunequal vinp vinn unequal_outp unequal_outn vrefp vrefn vcm
++ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
++ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
++ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
++ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
++ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
++ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
++ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
++ cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn_unequal vbcn_unequal vbcp_unequal vbcm_unequal vdd 0 mdac
++ w1={wunit} w2={wlarge} w3={wunit} w4={wlarge}
+xbias_unequal ibias_unequal vbn_unequal vbcn_unequal vbcp_unequal vbcm_unequal vdd 0 bias
+
+* gate lines and phases carry the wire loads of one converter
+xwires
++ g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
++ g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
++ g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
++ g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
++ g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
++ g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
++ g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
++ strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq hi lo 0 areflip_wires
 
 * sequencer with forced decisions: hi rises in cycle 1's a2, so D1 = 0 and D2 = +1
 vrst rst 0 pwl(0 0 50n 0 50.2n {vdd})
-vhigh high_src 0 pwl(0 0 3.45u 0 3.4502u {vdd})
-voff off_src 0 0
-abridge_in [clk_seq rst high_src off_src] [d_clk_seq d_rst d_hi d_lo] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-adelay d_clk_seq d_clk_late sequencer_delay
-.model sequencer_delay d_buffer rise_delay={logic_delay} fall_delay={logic_delay}
-aseq [d_clk_late d_rst d_hi d_lo]
-+ [d_svcm4 d_svcm3 d_svcm2 d_svcm1 d_ssum4 d_ssum3 d_ssum2 d_ssum1
-+  d_dout4 d_dout3 d_dout2 d_dout1 d_dhi4 d_dhi3 d_dhi2 d_dhi1
-+  d_dcm4 d_dcm3 d_dcm2 d_dcm1 d_dlo4 d_dlo3 d_dlo2 d_dlo1
-+  d_din2 d_din1 d_rout d_rsum d_strobe
-+  d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/areflip_sequencer.vvp"]
-abridge_out
-+ [d_svcm1 d_svcm2 d_svcm3 d_svcm4 d_ssum1 d_ssum2 d_ssum3 d_ssum4
-+  d_dout1 d_dout2 d_dout3 d_dout4 d_dhi1 d_dhi2 d_dhi3 d_dhi4
-+  d_dcm1 d_dcm2 d_dcm3 d_dcm4 d_dlo1 d_dlo2 d_dlo3 d_dlo4
-+  d_din1 d_din2 d_rout d_rsum d_strobe]
-+ [en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
-+  en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
-+  en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
-+  en_din1 en_din2 en_rout en_rsum en_strobe] to_enable
-.model to_enable dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n input_load=2f
+vhi hi 0 pwl(0 0 3.45u 0 3.4502u {vdd})
+vlo lo 0 0
+.include benches/sequencer.spice
 
 .control
 set num_threads=1
 option klu rshunt=1e12
-save v(xequal.outp) v(xequal.outn) v(xunequal.outp) v(xunequal.outn)
+save v(equal_outp) v(equal_outn) v(unequal_outp) v(unequal_outn)
 tran 1n 3.7u
-let equal = v(xequal.outp) - v(xequal.outn)
-let unequal = v(xunequal.outp) - v(xunequal.outn)
+let equal = v(equal_outp) - v(equal_outn)
+let unequal = v(unequal_outp) - v(unequal_outn)
 meas tran equal_first_a1 find equal at=3.399u
 meas tran equal_first_a2 find equal at=3.499u
 meas tran equal_second_a1 find equal at=3.599u

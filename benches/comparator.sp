@@ -81,7 +81,7 @@ wrdata fine.txt v(strobe) v(q) v(vd)
 alter vstart dc = $center
 alter vrate dc = 0
 alter vstep dc = 1m
-tran 0.1n 1.05u
+tran 1n 1.05u
 meas tran charge integ i(vsense) from=200n to=1000n
 meas tran idle_current avg i(vsense) from=330n to=345n
 wrdata alternate.txt v(strobe) v(q) v(vd) v(inp) v(inp_source) v(inn) v(inn_source) v(vqp) v(ref_high) v(vqn) v(ref_low)
@@ -89,7 +89,7 @@ wrdata alternate.txt v(strobe) v(q) v(vd) v(inp) v(inp_source) v(inn) v(inn_sour
 * swing extremes, vcm +- 0.425 V on each side
 alter vstart dc = 0
 alter vstep dc = 0.85
-tran 0.1n 0.65u
+tran 1n 0.65u
 wrdata extreme.txt v(strobe) v(q) v(vd) v(inp) v(inp_source) v(inn) v(inn_source) v(vqp) v(ref_high) v(vqn) v(ref_low)
 .endc
 .end

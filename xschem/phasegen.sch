@@ -115,10 +115,27 @@ C {devices/lab_pin.sym} -860 -1000 0 1 {name=l8 lab=step4}
 C {sky130_stdcells/buf_2.sym} -900 -900 0 0 {name=xseq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -940 -900 0 0 {name=l9 lab=step4}
 C {devices/lab_pin.sym} -860 -900 0 1 {name=l10 lab=clk_seq}
-T {Window end: eleven delay cells after step 4, so that an enable launched 3 ns after clk_seq still lands inside the window at ff_hot} -560 -1400 0 0 0.3 0.3 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} -500 -1300 0 0 {name=xend[11:1] VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -540 -1300 0 0 {name=l11 lab=step4,end1,end2,end3,end4,end5,end6,end7,end8,end9,end10}
-C {devices/lab_pin.sym} -460 -1300 0 1 {name=l12 lab=end1,end2,end3,end4,end5,end6,end7,end8,end9,end10,window_end}
+T {Window end: step 4 through an RC of about 4 ns, one smooth ramp, so that an enable launched 3 ns after clk_seq still lands inside the window at ff_hot} -560 -1460 0 0 0.3 0.3 {}
+T {An RC instead of a chain of eleven delay cells: one ramp costs a conversion run far fewer time points than 44 gate edges. It spreads about as widely over the corners (2 to 1) as the chain did} -560 -1430 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} -500 -1300 0 0 {name=xwd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -540 -1300 0 0 {name=l11 lab=step4}
+C {devices/lab_pin.sym} -460 -1300 0 1 {name=l12 lab=wdrv}
+C {sky130_fd_pr/res_high_po_0p35.sym} -380 -1300 0 0 {name=RW
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -380 -1330 0 1 {name=l95 lab=wdrv}
+C {devices/lab_pin.sym} -380 -1270 0 1 {name=l96 lab=rc}
+C {devices/lab_pin.sym} -400 -1300 0 0 {name=l97 lab=vss}
+T {about 18 kOhm} -370 -1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -1300 0 0 {name=CW model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -300 -1330 0 1 {name=l98 lab=rc}
+C {devices/lab_pin.sym} -300 -1270 0 1 {name=l99 lab=vss}
+T {about 210 fF} -290 -1320 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} -500 -1250 0 0 {name=xwe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -540 -1250 0 0 {name=l100 lab=rc}
+C {devices/lab_pin.sym} -460 -1250 0 1 {name=l101 lab=window_end}
 C {sky130_stdcells/inv_2.sym} -500 -1200 0 0 {name=xendb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -540 -1200 0 0 {name=l13 lab=window_end}
 C {devices/lab_pin.sym} -460 -1200 0 1 {name=l14 lab=endb}
