@@ -25,8 +25,8 @@ figure is from the schematic and names its bench; the runs are listed in the REA
        counted on the summing node.
      - Project row ``switch_resistance`` (bench ``tgate``, ss at 1.7 V, -20 C and 85 C, vcm
        ± 0.45 V): 1.78 kOhm and 1.46 kOhm against 2 kOhm, met. Locked rows ``phase_margin`` and
-       ``hold_phase_margin`` at ss_cold: 68.3 and 49.6 degrees. The -0.75 V conversion at
-       ss_cold gives code 32, the ideal one.
+       ``hold_phase_margin`` at ss_cold: 68.3 and 49.6 degrees. The conversions at ss_cold give
+       codes 32, 378, 569 and 908 for 32, 377, 569 and 909.
    * - 2
      - The summing node sits at vcm + Vos while both pairs sample at vcm, so the converter
        offset is about 2.2 Vos. With the small input pair the plan allowed, all five mismatch
@@ -37,7 +37,7 @@ figure is from the schematic and names its bench; the runs are listed in the REA
      - Project row ``ota_offset`` (bench ``ota_offset``, seeds 1 to 5 as in
        ``conversion_mismatch``): -2.73, -1.72, +0.24, -0.99 and +0.06 mV, met against its 3.6 mV
        bound. A seed draws other devices in another deck, so these are not the offsets of the
-       conversion runs. Locked row ``conversion_mismatch``: in the README.
+       conversion runs. Locked row ``conversion_mismatch`` (CI): 5 LSB worst against 6, met.
    * - 3
      - The phase generator accepted enables up to 3 ns after the edge with a window of 1 to
        4 ns. At ff_hot C3's sampling switch closed again after the window; with enables at
@@ -48,9 +48,10 @@ figure is from the schematic and names its bench; the runs are listed in the REA
      - Project rows ``phasegen_order``, ``phasegen_reclosures``, ``phasegen_enables``,
        ``phasegen_step`` and ``phasegen_window_end`` (bench ``phasegen`` at every corner,
        enables launched 0.1 ns and 3 ns after clk_seq): no order violation, reclosure or enable
-       error, steps at least 0.35 ns apart. The window ends at 4.8 ns at ff_hot and 6.0 ns at tt
-       but at 8.4 ns at ss_cold, which misses the 6 ns target and is listed as pending. The
-       convert runs give the sequencer a 3 ns clock-to-output at every corner.
+       error, steps at least 0.35 ns apart. The window end, step 4 through an RC, comes at 4.7 to
+       4.8 ns at ff_hot but at 6.2 to 6.3 ns at tt and 9.3 to 9.4 ns at ss_cold, which misses the
+       6 ns target and is listed as pending. The convert runs give the sequencer a 3 ns
+       clock-to-output at every corner; at ff_hot they convert within 3 LSB.
    * - 4
      - At 1.7 V an output at vcm ± 0.425 V leaves 0.40 V for each two-device stack, and gain was
        asked only over ± 0.4 V. NMOS Vdsat grows with temperature, so ss at 85 C is tighter than
@@ -67,26 +68,29 @@ figure is from the schematic and names its bench; the runs are listed in the REA
      - misses residue_error
      - Finite gain 0.09 % with beta at least 0.37, settling 0.02 %, injection 0.02 %, layout
        0.01 %.
-     - Locked row ``residue_error`` (bench ``residue``): 0.056 % at tt, 0.029 % at ss_cold and
-       0.104 % at ff_hot, met on the schematic. The extracted MDAC is not drawn yet.
+     - Locked row ``residue_error`` (bench ``residue``, CI): 0.057 % at tt, 0.031 % at ss_cold and
+       0.117 % at ff_hot, met on the schematic. The extracted MDAC is not drawn yet.
    * - 6
      - The conversion deck ran eleven times at 8 to 16 minutes each, and faults reran it at every
        corner: 45 to 80 minutes of CI against 30.
      - misses the CI aim
      - One input a run, one frame after start-up, CPU budgets a run, and no planted fault on
        the conversion rows.
-     - Bench run by hand: ``signoff sim signoff/areflip.toml convert --corner ss_cold --at
-       vin=-0.75`` took 15.7 CPU minutes against the 4 planned, so the bench has minutes = 35.
-       The conversion rows make 32 such runs, and CI takes about an hour on eight cores.
+     - CI's ``signoff run``: the conversion rows make 32 runs of the convert deck, 6 to 7.5
+       minutes each at tt and ss_cold with eight runs sharing the eight cores, against the 4
+       planned; the bench keeps minutes = 35. The whole CI took 44 minutes on eight cores. With
+       the first phase generator a run took 13 to 16 minutes and CI did not finish within its
+       two hours (doc/failures.md).
    * - 7
      - Four frames in 20 us put the first conversion 2 us after the supply ramp, while start-up
        only promises the output common mode 3 us after it.
      - degrades margin
      - The convert deck releases rst_n once the common mode has settled and converts one frame.
-     - The convert deck releases rst_n 1.25 us after the ramp, while the sequencer's reset holds
-       the outputs at vcm, and samples the input 4.4 us after the ramp. It prints
-       ``hold_cm_error_mv``: -24 mV at tt and -28 mV at ss_cold. Locked row ``startup``: 9.4,
-       12.5 and 5.4 mV at tt, ss_cold and ff_hot against 25 mV, met.
+     - The convert deck ramps the supply in 0.5 us and releases rst_n 1 us after the ramp,
+       while the sequencer's reset holds the outputs at vcm, and samples the input about 4 us
+       after the ramp. It prints ``hold_cm_error_mv``: -23 mV at tt, -28 mV at ss_cold and
+       -20 to -21 mV at ff_hot (CI's signoff run). Locked row ``startup``: 9.6,
+       12.7 and 5.6 mV at tt, ss_cold and ff_hot against 25 mV, met.
    * - 8
      - A slip that left C1 as the feedback capacitor in both a1 and a2 would pass every row: the
        drawn capacitors are equal, so both residues are 2V - D Vref, and the model's INL uses its
@@ -94,9 +98,9 @@ figure is from the schematic and names its bench; the runs are listed in the REA
        at a decision.
      - defeats the averaging unseen
      - A row on the transistors with the capacitor pairs made unequal.
-     - Project row ``capacitor_averaging`` (bench ``averaging``: the sequencer drives two
-       converters through two bit cycles, one with C2 and C4 2 % larger; the mean second-cycle
-       residues must agree within 1 mV): 0.07 mV at tt, met, while the a1 and a2 residues of the
-       unequal pair differ by 20 mV. With the patch of the planted fault applied by hand the shift
-       is 3.9 mV at tt. The planted fault ``no_exchange``
-       removes the exchange from the sequencer and must fail the row.
+     - Project row ``capacitor_averaging`` (bench ``averaging``: the sequencer and one phase
+       generator drive two MDACs through two bit cycles, one with C2 and C4 2 % larger; the mean
+       second-cycle residues must agree within 1 mV): 0.18 mV at tt, 0.12 mV at ss_cold and
+       0.08 mV at ff_hot (CI), met, while the a1 and a2 residues of the unequal pair differ by
+       20 mV. The planted fault ``no_exchange`` removes the exchange from the sequencer; under it
+       CI reads 3.9 to 4.1 mV and the row fails, as it must.

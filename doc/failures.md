@@ -38,7 +38,7 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 **A calibrated window too slow to simulate.** The first phase generator held the window end to 4.7 to 5.2 ns at every corner with a ring oscillator counted over the clock's high phase, a 1-2-4-8 delay line and an enable latch in each channel (1557 transistors). Its own bench took 10 to 25 minutes a run and a conversion run would have taken about two hours. The window end became a plain chain of eleven delay cells and the channels lost their latch (about 460 transistors), which made a conversion run about ten times faster. The price was a window end of 8.4 ns at ss_cold, past the 6 ns target. The chain is long enough that an enable launched 3 ns after clk_seq still lands inside the window at ff_hot.
 
-**Sign-off past its two hours.** A whole `signoff run` holds 32 conversion runs (three corners and five mismatch samples, four inputs each), and one took 13 to 16 minutes, so CI did not finish within its two hours. The time points of a conversion run sat in the first 8 ns after each clock edge, about 420 a period: the eleven-cell window-end chain puts 44 gate edges one after another behind every clock edge. The window end is now step 4 through an RC (res_high_po_0p35 of L = 20 um into a 10 x 10 um MIM capacitor) into an inverter, one smooth ramp. On the first 2.6 us of a conversion run (with a first RC of L = 46 um) this cut the time points from 14273 to 8062 and the analysis time from 312 s to 129 s (ngspice rusage, tt, one run each, schematic). The convert deck also ramps the supply in 0.5 us and releases the sequencer 1 us later, instead of 1.25 us after a 1 us ramp, and the comparator bench's last two transients step at 1 ns (its figures moved by under 0.6 mV and 4 ps). The price: the RC spreads over the corners as the chain did, and the window end is now 4.9 ns at ff_hot, 6.4 to 6.6 ns at tt and 9.6 to 9.8 ns at ss_cold (bench phasegen, schematic), against 4.8, 6.0 and 8.4 ns for the chain.
+**Sign-off past its two hours.** A whole `signoff run` holds 32 conversion runs (three corners and five mismatch samples, four inputs each), and one took 13 to 16 minutes, so CI did not finish within its two hours. The time points of a conversion run sat in the first 8 ns after each clock edge, about 420 a period: the eleven-cell window-end chain puts 44 gate edges one after another behind every clock edge. The window end is now step 4 through an RC (res_high_po_0p35 of L = 20 um into a 10 x 10 um MIM capacitor) into an inverter, one smooth ramp. On the first 2.6 us of a conversion run (with a first RC of L = 46 um) this cut the time points from 14273 to 8062 and the analysis time from 312 s to 129 s (ngspice rusage, tt, one run each, schematic). The convert deck also ramps the supply in 0.5 us and releases the sequencer 1 us later, instead of 1.25 us after a 1 us ramp, and the comparator bench's last two transients step at 1 ns (its figures moved by under 0.6 mV and 4 ps). The price: the RC spreads over the corners as the chain did, and the window end is now 4.7 to 4.8 ns at ff_hot, 6.2 to 6.3 ns at tt and 9.3 to 9.4 ns at ss_cold (CI's signoff run, bench phasegen, schematic), against 4.8, 6.0 and 8.4 ns for the chain.
 
 **Channels without their gb buffer.** Taking gb straight from each channel's NAND, without the clkbuf_2, cut the same 2.6 us to 89 s, but g then followed gb by 0.23 ns at ff_hot to 0.42 ns at ss_cold, clk_seq rose 0.15 to 0.2 ns before the last step-3 gate had opened, and at ff_hot with the sequencer's enables 3 ns after clk_seq the held input came out 7 % small (code 892 for 909 at +0.62 V; with enables 1 ns after clk_seq, code 908). The phasegen rows did not see it. The channels keep their clkbuf_2.
 
