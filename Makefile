@@ -11,12 +11,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUTS  := vin=-0.75,-0.21,0.09,0.62
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORE     := build/mdac/mdac.spice
 
 .PHONY: all netlists rtl known-corner sim corners mc check test clean
 
 all: netlists rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(CORE)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
@@ -26,6 +27,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 
 # phasegen carries its channel subcircuit
 build/xschem/phasegen.spice: $(wildcard xschem/phasegen_*.sch xschem/phasegen_*.sym)
+
+# the MDAC core as one netlist, its leaf cells first, for sign-off of the drawn core
+$(CORE): build/xschem/tgate.spice build/xschem/ota.spice build/xschem/cmfb.spice spice/mdac.spice spice/wires.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 rtl: build/rtl/areflip_sequencer.vvp
 
