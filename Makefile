@@ -13,7 +13,7 @@ INPUTS  := vin=-0.75,-0.21,0.09,0.62
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE     := build/mdac/mdac.spice
 
-.PHONY: all netlists rtl known-corner sim corners mc check test clean
+.PHONY: all netlists rtl known-corner sim corners mc crossings check test clean
 
 all: netlists rtl
 
@@ -58,6 +58,19 @@ mc: all
 	@mkdir -p results
 	set -o pipefail; signoff sim $(CONFIG) convert --corner tt --samples $(SAMPLES) --at $(INPUTS) --out build/sim/mc 2>&1 \
 	  | tee results/mc.txt
+
+# Each block's shortest bench once at the crossings of the ranges, which CI does not run, and
+# the +0.62 V conversion at the fastest of them
+CROSSINGS       := ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := tgate ota_gain loop comparator phasegen residue
+
+crossings: all
+	@mkdir -p results
+	set -o pipefail; { status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
+	done; done; \
+	signoff sim crossings/crossings.toml convert --corner ff_cold --samples 0 --at vin=0.62 --out build/crossings/ff_cold || status=1; \
+	exit $$status; } 2>&1 | tee results/crossings.txt
 
 test:
 	tclsh tests/all.tcl

@@ -49,7 +49,7 @@ xphase clk
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
 + strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq vdd 0 phasegen
 
-xequal vinp vinn equal_outp equal_outn vrefp vrefn vcm
+xequal vinp vinn equal_outp equal_outn equal_outp equal_outn equal_sump equal_sumn equal_cmfb vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
@@ -61,7 +61,7 @@ xequal vinp vinn equal_outp equal_outn vrefp vrefn vcm
 + w1={wunit} w2={wunit} w3={wunit} w4={wunit}
 xbias_equal ibias_equal vbn_equal vbcn_equal vbcp_equal vbcm_equal vdd 0 bias
 
-xunequal vinp vinn unequal_outp unequal_outn vrefp vrefn vcm
+xunequal vinp vinn unequal_outp unequal_outn unequal_outp unequal_outn unequal_sump unequal_sumn unequal_cmfb vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4

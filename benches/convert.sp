@@ -49,6 +49,10 @@ vrst rst 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 .control
 set num_threads=1
 option klu rshunt=1e12
+
+* ngspice cuts the truncation tolerance to 1 wherever XSPICE devices are present, which
+* doubled this run's time points. 4 keeps the held input within 2 uV of the run at 1.
+option xtrtol=4
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(xdut.outp) v(xdut.outn) v(vcm) i(vsupply)
 tran 1n 6.7u

@@ -1,7 +1,6 @@
 * MDAC with static switches for the small-signal benches: references, bias, comparators as
-* load and DC paths. The deck sets node hold (0 for amplify a1, 1 for hold) and the parameter
-* broken, which is 1 where the loop bench reaches C1 and C2 through din1 and din2 in place of
-* dout1 and dout2.
+* load and DC paths. The deck sets node hold (0 for amplify a1, 1 for hold). The OTA outputs
+* reach the outputs through sources of 0 V and 0 A, where the loop bench injects.
 
 .include spice/mdac.spice
 .include spice/wires.spice
@@ -52,12 +51,12 @@ bg_ssum4 g_ssum4_source 0 v=0
 bgb_ssum4 gb_ssum4_source 0 v=v(vdd)
 rg_ssum4 g_ssum4_source g_ssum4 100
 rgb_ssum4 gb_ssum4_source gb_ssum4 100
-bg_dout1 g_dout1_source 0 v=v(vdd)*(1-{broken})
-bgb_dout1 gb_dout1_source 0 v=v(vdd)*{broken}
+bg_dout1 g_dout1_source 0 v=v(vdd)
+bgb_dout1 gb_dout1_source 0 v=0
 rg_dout1 g_dout1_source g_dout1 100
 rgb_dout1 gb_dout1_source gb_dout1 100
-bg_dout2 g_dout2_source 0 v=v(vdd)*v(hold)*(1-{broken})
-bgb_dout2 gb_dout2_source 0 v=v(vdd)*(1-v(hold)*(1-{broken}))
+bg_dout2 g_dout2_source 0 v=v(vdd)*v(hold)
+bgb_dout2 gb_dout2_source 0 v=v(vdd)*(1-v(hold))
 rg_dout2 g_dout2_source g_dout2 100
 rgb_dout2 gb_dout2_source gb_dout2 100
 bg_dout3 g_dout3_source 0 v=v(vdd)
@@ -116,12 +115,12 @@ bg_dlo4 g_dlo4_source 0 v=0
 bgb_dlo4 gb_dlo4_source 0 v=v(vdd)
 rg_dlo4 g_dlo4_source g_dlo4 100
 rgb_dlo4 gb_dlo4_source gb_dlo4 100
-bg_din1 g_din1_source 0 v=v(vdd)*{broken}
-bgb_din1 gb_din1_source 0 v=v(vdd)*(1-{broken})
+bg_din1 g_din1_source 0 v=0
+bgb_din1 gb_din1_source 0 v=v(vdd)
 rg_din1 g_din1_source g_din1 100
 rgb_din1 gb_din1_source gb_din1 100
-bg_din2 g_din2_source 0 v=v(vdd)*v(hold)*{broken}
-bgb_din2 gb_din2_source 0 v=v(vdd)*(1-v(hold)*{broken})
+bg_din2 g_din2_source 0 v=0
+bgb_din2 gb_din2_source 0 v=v(vdd)
 rg_din2 g_din2_source g_din2 100
 rgb_din2 gb_din2_source gb_din2 100
 bg_rout g_rout_source 0 v=0
@@ -142,10 +141,7 @@ vp2b cmfb_p2b 0 0
 ibias vdd ibias 10u
 xbias ibias vbn vbcn vbcp vbcm vdd 0 bias
 
-* the mdac subcircuit opened up, so that the DC paths reach its summing nodes and cmfb
-xota sump sumn outp outn cmfb vbn vbcn vbcp vdd 0 ota
-xcmfb outp outn cmfb vcm vbcm cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vdd 0 cmfb
-xarray vinp vinn sump sumn outp outn vrefp vrefn vcm
+xmdac vinp vinn outp outn drvp drvn sump sumn cmfb vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
@@ -153,8 +149,13 @@ xarray vinp vinn sump sumn outp outn vrefp vrefn vcm
 + g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
 + g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ vdd 0 mdac_array
-xwires sump sumn outp outn cmfb 0 mdac_wires
++ cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn vbcn vbcp vbcm vdd 0 mdac
+
+* OTA outputs to the outputs: a voltage in series and a current into the output side
+vinjp outp drvp dc 0 ac 0
+vinjn outn drvn dc 0 ac 0
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
 
 xhigh outp outn vqp vqn strobe high high_b vdd 0 comparator
 xlow outn outp vqp vqn strobe low low_b vdd 0 comparator

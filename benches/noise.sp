@@ -4,7 +4,6 @@ Input-referred noise estimate, amplify configuration
 * post script adds the kT/C noise of the sampling capacitors and refers everything to the input.
 * A lone unit capacitor gives the corner's unit capacitance, and a B-source the temperature.
 
-.param broken=0
 .include benches/mdac_static.spice
 
 vhold hold 0 0

@@ -1,13 +1,12 @@
-Areflip residue for +0.8 V and -0.8 V, both amplify phases, fixed enables
+Areflip residue of both capacitor pairs for +-0.8 V residues, fixed enables
 
 .include spice/areflip.spice
 .include spice/mdac.spice
 .include spice/wires.spice
 
-* The MDAC is sampled twice, at +0.4 V and then -0.4 V differential, with the decision held at 0,
-* so each amplify phase ideally gives twice the input. Enables change 2 ns after the clock edge,
-* as the sequencer's do. C3 follows the output from the hold on, as in the converter. Periods: track 0-24, hold 25, a1 26, a2 27, track 28-32, hold 33, a1 34, a2 35.
-.param vin_pos=0.4 vin_neg=-0.4
+* Four frames: +0.4 V and -0.4 V held and amplified by pair A with D = 0, then +0.6 V and -0.6 V
+* amplified by pair A with D = +1 and -1 to +-0.4 V and by pair B with D = 0 to +-0.8 V. The
+* enables come from benches/residue_enables.txt, 3 ns after each clock edge, as the sequencer's do.
 
 vsupply vdd 0 {vdd}
 vcm_src cm_src 0 {vdd/2}
@@ -22,8 +21,8 @@ vqn_src cm_src qn_src 0.1
 rqn qn_src vqn 50
 ibias vdd ibias 10u
 
-* input through 1 kohm per side, switched to the negative case in the second track
-vdiff diff 0 pwl(0 {vin_pos} 2.85u {vin_pos} 2.8502u {vin_neg})
+* differential input through 1 kohm per side, changed halfway through each track
+vdiff diff 0 pwl(0 0.4 2.85u 0.4 2.8502u -0.4 3.55u -0.4 3.5502u 0.6 4.45u 0.6 4.4502u -0.6)
 einp inp_src cm_src diff 0 0.5
 rinp inp_src vinp 1k
 einn cm_src inn_src diff 0 0.5
@@ -32,49 +31,57 @@ rinn inn_src vinn 1k
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 
-* enable waveforms, each through 1 kohm
-vtrack track_src 0 pwl(0 {vdd} 2.502u {vdd} 2.5022u 0 2.802u 0 2.8022u {vdd} 3.302u {vdd} 3.3022u 0)
-vupto_a1 upto_a1_src 0 pwl(0 {vdd} 2.702u {vdd} 2.7022u 0 2.802u 0 2.8022u {vdd} 3.502u {vdd} 3.5022u 0)
-vhold_to_a2 hold_to_a2_src 0 pwl(0 0 2.502u 0 2.5022u {vdd} 2.802u {vdd} 2.8022u 0 3.302u 0 3.3022u {vdd})
-vhold_a1 hold_a1_src 0 pwl(0 0 2.502u 0 2.5022u {vdd} 2.702u {vdd} 2.7022u 0 3.302u 0 3.3022u {vdd} 3.502u {vdd} 3.5022u 0)
-vhold_a2 hold_a2_src 0 pwl(0 0 2.502u 0 2.5022u {vdd} 2.602u {vdd} 2.6022u 0 2.702u 0 2.7022u {vdd} 2.802u {vdd}
-+ 2.8022u 0 3.302u 0 3.3022u {vdd} 3.402u {vdd} 3.4022u 0 3.502u 0 3.5022u {vdd})
-va1 a1_src 0 pwl(0 0 2.602u 0 2.6022u {vdd} 2.702u {vdd} 2.7022u 0 3.402u 0 3.4022u {vdd} 3.502u {vdd} 3.5022u 0)
-va2 a2_src 0 pwl(0 0 2.702u 0 2.7022u {vdd} 2.802u {vdd} 2.8022u 0 3.502u 0 3.5022u {vdd})
-vtrack_a2 track_a2_src 0 pwl(0 {vdd} 2.502u {vdd} 2.5022u 0 2.702u 0 2.7022u {vdd} 3.302u {vdd} 3.3022u 0 3.502u 0 3.5022u {vdd})
-von on_src 0 {vdd}
-voff off_src 0 0
-rtrack track_src track 1k
-rupto_a1 upto_a1_src upto_a1 1k
-rhold_to_a2 hold_to_a2_src hold_to_a2 1k
-rhold_a1 hold_a1_src hold_a1 1k
-rhold_a2 hold_a2_src hold_a2 1k
-ra1 a1_src a1 1k
-ra2 a2_src a2 1k
-rtrack_a2 track_a2_src track_a2 1k
-ron on_src on 1k
-roff off_src off 1k
+aenables
++ [d_svcm1 d_svcm2 d_svcm3 d_svcm4 d_ssum1 d_ssum2 d_ssum3 d_ssum4 d_dout1 d_dout2 d_dout3 d_dout4
++  d_dhi1 d_dhi2 d_dhi3 d_dhi4 d_dcm1 d_dcm2 d_dcm3 d_dcm4 d_dlo1 d_dlo2 d_dlo3 d_dlo4
++  d_din1 d_din2 d_rout d_rsum d_strobe] pattern
+.model pattern d_source input_file="$ROOT/benches/residue_enables.txt"
+abridge
++ [d_svcm1 d_svcm2 d_svcm3 d_svcm4 d_ssum1 d_ssum2 d_ssum3 d_ssum4 d_dout1 d_dout2 d_dout3 d_dout4
++  d_dhi1 d_dhi2 d_dhi3 d_dhi4 d_dcm1 d_dcm2 d_dcm3 d_dcm4 d_dlo1 d_dlo2 d_dlo3 d_dlo4
++  d_din1 d_din2 d_rout d_rsum d_strobe]
++ [en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
++  en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
++  en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
++  en_din1 en_din2 en_rout en_rsum en_strobe] to_enable
+.model to_enable dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n input_load=2f
 
-* enables: svcm1-4 ssum1-4 dout1-4 dhi1-4 dcm1-4 dlo1-4 din1-2 rout rsum strobe
 xdut vinp vinn vrefp vrefn vcm vqp vqn ibias clk
-+ track track upto_a1 on hold_to_a2 hold_to_a2 off off
-+ hold_a1 hold_a2 hold_a1 a2 off off off off
-+ a2 a1 track_a2 upto_a1 off off off off
-+ track track track track hold_a2
++ en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
++ en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
++ en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
++ en_din1 en_din2 en_rout en_rsum en_strobe
 + hi lo clk_seq vdd 0 areflip
-
-.meas tran vin_pos param='vin_pos'
-.meas tran vin_neg param='vin_neg'
 
 .control
 set num_threads=1
-option klu rshunt=1e12
-save v(xdut.outp) v(xdut.outn)
-tran 1n 3.6u
+option klu rshunt=1e12 xtrtol=4
+save v(xdut.outp) v(xdut.outn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm)
+tran 1n 5.3u
 let residue = v(xdut.outp) - v(xdut.outn)
-meas tran pos_a1 find residue at=2.699u
-meas tran pos_a2 find residue at=2.799u
-meas tran neg_a1 find residue at=3.499u
-meas tran neg_a2 find residue at=3.599u
+let input = v(vinp) - v(vinn)
+let reference = v(vrefp) - v(vrefn)
+let common = (v(xdut.outp) + v(xdut.outn))/2 - v(vcm)
+
+* each value at 0.2 ns before the clock edge that ends its period
+meas tran pos04_held find input at=2.4998u
+meas tran pos04_a1a find residue at=2.6998u
+meas tran pos04_a2a find residue at=2.7998u
+meas tran pos04_hold_cm find common at=2.5998u
+meas tran neg04_held find input at=3.1998u
+meas tran neg04_a1a find residue at=3.3998u
+meas tran neg04_a2a find residue at=3.4998u
+meas tran pos06_held find input at=3.8998u
+meas tran pos06_a1a find residue at=4.0998u
+meas tran pos06_a2a find residue at=4.1998u
+meas tran pos06_a1b find residue at=4.2998u
+meas tran pos06_a2b find residue at=4.3998u
+meas tran pos06_vref find reference at=4.0998u
+meas tran neg06_held find input at=4.7998u
+meas tran neg06_a1a find residue at=4.9998u
+meas tran neg06_a2a find residue at=5.0998u
+meas tran neg06_a1b find residue at=5.1998u
+meas tran neg06_a2b find residue at=5.2998u
+meas tran neg06_vref find reference at=4.9998u
 .endc
 .end

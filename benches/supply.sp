@@ -3,7 +3,6 @@ Rejection of supply ripple at the differential output, hold configuration
 * The ripple reaches the differential output only through mismatch, so the row runs
 * mismatch samples. Switches and CMFB phases are static, as in the loop bench.
 
-.param broken=0
 .include benches/mdac_static.spice
 
 vhold hold 0 {vdd}

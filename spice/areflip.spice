@@ -24,7 +24,7 @@ xphase clk
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
 + strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq vdd vss phasegen
 
-xmdac vinp vinn outp outn vrefp vrefn vcm
+xmdac vinp vinn outp outn outp outn sump sumn cmfb vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4

@@ -4,8 +4,12 @@
 * 7.9 x 7.9 um after the kit's edge term). The top plate (c0) faces the summing node
 * because the bottom plate carries the larger substrate parasitic. w1 to w4 set the unit
 * size of C1 to C4 so that a bench can make a pair unequal; they stay equal in the product.
+* The OTA's outputs (drvp, drvn) are ports apart from the outputs that the capacitors and the
+* CMFB see (outp, outn), and the summing nodes and cmfb are ports too, so that a bench can break
+* the loops at the OTA outputs and reach the floating nodes with DC paths. The level above joins
+* drvp to outp and drvn to outn.
 
-.subckt mdac vinp vinn outp outn vrefp vrefn vcm
+.subckt mdac vinp vinn outp outn drvp drvn sump sumn cmfb vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
@@ -16,7 +20,7 @@
 + cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn vbcn vbcp vbcm vdd vss
 + w1=7.75 w2=7.75 w3=7.75 w4=7.75
 
-xota sump sumn outp outn cmfb vbn vbcn vbcp vdd vss ota
+xota sump sumn drvp drvn cmfb vbn vbcn vbcp vdd vss ota
 xcmfb outp outn cmfb vcm vbcm cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vdd vss cmfb
 xarray vinp vinn sump sumn outp outn vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
