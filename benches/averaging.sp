@@ -1,11 +1,15 @@
 Capacitor error averaging through two bit cycles, equal and 2% unequal pairs
 
+.include build/xschem/tgate.spice
+.include build/xschem/ota.spice
+.include build/xschem/cmfb.spice
 .include spice/mdac.spice
 .include spice/wires.spice
 
 * The sequencer tracks 0.15 V differential, holds it, runs cycle 1 on pair A with D = 0 (residue
 * 0.3 V) and cycle 2 on pair B with D = +1 (residue -0.2 V); the bench forces those decisions.
-* One sequencer drives two MDACs, one with C1 to C4 equal and one with C2 and C4 2% larger:
+* One sequencer drives two MDACs on the schematic, each built from its OTA, CMFB and capacitor
+* array with the estimated wire loads, one with C1 to C4 equal and one with C2 and C4 2% larger:
 * (7.8286 + 0.15)^2 = 1.02 * (7.75 + 0.15)^2. With averaging the mean residue of cycle 2 barely
 * moves, without it by about 4 mV. The frame starts at 0.2 us: hold 30, cycle 1 a1 31 and a2 32,
 * cycle 2 a1 33 and a2 34.
@@ -49,7 +53,9 @@ xphase clk
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
 + strobe cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b clk_seq vdd 0 phasegen
 
-xequal vinp vinn equal_outp equal_outn equal_outp equal_outn equal_sump equal_sumn equal_cmfb vrefp vrefn vcm
+xequal_ota equal_sump equal_sumn equal_outp equal_outn equal_cmfb vbn_equal vbcn_equal vbcp_equal vdd 0 ota
+xequal_cmfb equal_outp equal_outn equal_cmfb vcm vbcm_equal cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vdd 0 cmfb
+xequal_array vinp vinn equal_sump equal_sumn equal_outp equal_outn vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
@@ -57,11 +63,13 @@ xequal vinp vinn equal_outp equal_outn equal_outp equal_outn equal_sump equal_su
 + g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
 + g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn_equal vbcn_equal vbcp_equal vbcm_equal vdd 0 mdac
-+ w1={wunit} w2={wunit} w3={wunit} w4={wunit}
++ vdd 0 mdac_array w1={wunit} w2={wunit} w3={wunit} w4={wunit}
+xequal_wires equal_sump equal_sumn equal_outp equal_outn equal_cmfb 0 mdac_wires
 xbias_equal ibias_equal vbn_equal vbcn_equal vbcp_equal vbcm_equal vdd 0 bias
 
-xunequal vinp vinn unequal_outp unequal_outn unequal_outp unequal_outn unequal_sump unequal_sumn unequal_cmfb vrefp vrefn vcm
+xunequal_ota unequal_sump unequal_sumn unequal_outp unequal_outn unequal_cmfb vbn_unequal vbcn_unequal vbcp_unequal vdd 0 ota
+xunequal_cmfb unequal_outp unequal_outn unequal_cmfb vcm vbcm_unequal cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vdd 0 cmfb
+xunequal_array vinp vinn unequal_sump unequal_sumn unequal_outp unequal_outn vrefp vrefn vcm
 + g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
 + g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
 + g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
@@ -69,8 +77,8 @@ xunequal vinp vinn unequal_outp unequal_outn unequal_outp unequal_outn unequal_s
 + g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
 + g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn_unequal vbcn_unequal vbcp_unequal vbcm_unequal vdd 0 mdac
-+ w1={wunit} w2={wlarge} w3={wunit} w4={wlarge}
++ vdd 0 mdac_array w1={wunit} w2={wlarge} w3={wunit} w4={wlarge}
+xunequal_wires unequal_sump unequal_sumn unequal_outp unequal_outn unequal_cmfb 0 mdac_wires
 xbias_unequal ibias_unequal vbn_unequal vbcn_unequal vbcp_unequal vbcm_unequal vdd 0 bias
 
 * gate lines and phases carry the wire loads of one converter
@@ -92,7 +100,7 @@ vlo lo 0 0
 
 .control
 set num_threads=1
-option klu rshunt=1e12
+option klu rshunt=1e12 xtrtol=4
 save v(equal_outp) v(equal_outn) v(unequal_outp) v(unequal_outn)
 tran 1n 3.7u
 let equal = v(equal_outp) - v(equal_outn)
