@@ -1,0 +1,85 @@
+# Drawing helpers for the Magic layout scripts (coordinates in um)
+
+if {[tech name] ne "sky130A"} {
+    error "layout scripts need Magic started with the sky130A rc file"
+}
+if {![string match */build/layout [pwd]]} {
+    error "run the layout scripts from build/layout, where Magic saves the cells"
+}
+
+proc internal {value} {
+    global internal_per_um
+    return [expr {round($value * $internal_per_um)}]
+}
+
+proc box_um {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via centred on x y with square landing pads on both metals
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Labelled port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Instance of a kit device from Magic's own generator, its origin at x y.
+# One cell definition is made for each parameter set and reused.
+proc device {name parameters x y {orientation 0}} {
+    global device_cells drawn_cell
+    set parameters [magic::gencell_defaults $name sky130 $parameters]
+    set parameters [sky130::${name}_check $parameters]
+    set key [list $name $parameters]
+    if {![info exists device_cells($key)]} {
+        set device_cells($key) [magic::gencell_makecell sky130::$name {*}$parameters]
+        load $drawn_cell
+    }
+    getcell $device_cells($key) $orientation child 0 0 parent [internal $x]i [internal $y]i
+    return $device_cells($key)
+}
+
+# Fresh, empty cell for a script to draw into
+proc start_cell {name} {
+    global drawn_cell
+    set drawn_cell $name
+    load $name -silent
+
+    # Magic's internal units per um, read from the box
+    global internal_per_um
+    box values 0 0 0 0
+    box size 1um 1um
+    set internal_per_um [lindex [box values] 2]
+    select top cell
+    set bbox [box values]
+    if {[lindex $bbox 2] > [lindex $bbox 0] || [lindex $bbox 3] > [lindex $bbox 1]} {
+        select area
+        delete
+        select clear
+    }
+}

@@ -1,0 +1,4 @@
+* extracted netlist with an unreadable capacitor
+.subckt mdac sump sumn outp outn vss
+Cw0 sump outp many
+.ends
