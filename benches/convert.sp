@@ -45,6 +45,7 @@ vrst rst 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 
 .meas tran vin_v param='vin'
 .meas tran vdd_v param='vdd'
+.meas tran release_s param='release'
 
 .control
 set num_threads=1
@@ -55,7 +56,38 @@ option klu rshunt=1e12
 option xtrtol=4
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(xdut.outp) v(xdut.outn) v(vcm) i(vsupply)
+save v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssum2) v(en_ssum3)
++ v(en_ssum4) v(en_dout1) v(en_dout2) v(en_dout3) v(en_dout4) v(en_dhi1) v(en_dhi2) v(en_dhi3)
++ v(en_dhi4) v(en_dcm1) v(en_dcm2) v(en_dcm3) v(en_dcm4) v(en_dlo1) v(en_dlo2) v(en_dlo3)
++ v(en_dlo4) v(en_din1) v(en_din2) v(en_rout) v(en_rsum) v(en_strobe) v(xdut.g_svcm1)
++ v(xdut.g_svcm2) v(xdut.g_svcm3) v(xdut.g_svcm4) v(xdut.g_ssum1) v(xdut.g_ssum2) v(xdut.g_ssum3)
++ v(xdut.g_ssum4) v(xdut.g_dout1) v(xdut.g_dout2) v(xdut.g_dout3) v(xdut.g_dout4) v(xdut.g_dhi1)
++ v(xdut.g_dhi2) v(xdut.g_dhi3) v(xdut.g_dhi4) v(xdut.g_dcm1) v(xdut.g_dcm2) v(xdut.g_dcm3)
++ v(xdut.g_dcm4) v(xdut.g_dlo1) v(xdut.g_dlo2) v(xdut.g_dlo3) v(xdut.g_dlo4) v(xdut.g_din1)
++ v(xdut.g_din2) v(xdut.g_rout) v(xdut.g_rsum) v(xdut.gb_svcm1) v(xdut.gb_svcm2) v(xdut.gb_svcm3)
++ v(xdut.gb_svcm4) v(xdut.gb_ssum1) v(xdut.gb_ssum2) v(xdut.gb_ssum3) v(xdut.gb_ssum4)
++ v(xdut.gb_dout1) v(xdut.gb_dout2) v(xdut.gb_dout3) v(xdut.gb_dout4) v(xdut.gb_dhi1)
++ v(xdut.gb_dhi2) v(xdut.gb_dhi3) v(xdut.gb_dhi4) v(xdut.gb_dcm1) v(xdut.gb_dcm2) v(xdut.gb_dcm3)
++ v(xdut.gb_dcm4) v(xdut.gb_dlo1) v(xdut.gb_dlo2) v(xdut.gb_dlo3) v(xdut.gb_dlo4) v(xdut.gb_din1)
++ v(xdut.gb_din2) v(xdut.gb_rout) v(xdut.gb_rsum)
 tran 1n 6.7u
+
+* clk, the 29 enables, the 28 g and the 28 gb lines, for the enable margin
+set wr_singlescale
+wrdata enables.txt v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssum2)
++ v(en_ssum3) v(en_ssum4) v(en_dout1) v(en_dout2) v(en_dout3) v(en_dout4) v(en_dhi1) v(en_dhi2)
++ v(en_dhi3) v(en_dhi4) v(en_dcm1) v(en_dcm2) v(en_dcm3) v(en_dcm4) v(en_dlo1) v(en_dlo2)
++ v(en_dlo3) v(en_dlo4) v(en_din1) v(en_din2) v(en_rout) v(en_rsum) v(en_strobe) v(xdut.g_svcm1)
++ v(xdut.g_svcm2) v(xdut.g_svcm3) v(xdut.g_svcm4) v(xdut.g_ssum1) v(xdut.g_ssum2) v(xdut.g_ssum3)
++ v(xdut.g_ssum4) v(xdut.g_dout1) v(xdut.g_dout2) v(xdut.g_dout3) v(xdut.g_dout4) v(xdut.g_dhi1)
++ v(xdut.g_dhi2) v(xdut.g_dhi3) v(xdut.g_dhi4) v(xdut.g_dcm1) v(xdut.g_dcm2) v(xdut.g_dcm3)
++ v(xdut.g_dcm4) v(xdut.g_dlo1) v(xdut.g_dlo2) v(xdut.g_dlo3) v(xdut.g_dlo4) v(xdut.g_din1)
++ v(xdut.g_din2) v(xdut.g_rout) v(xdut.g_rsum) v(xdut.gb_svcm1) v(xdut.gb_svcm2) v(xdut.gb_svcm3)
++ v(xdut.gb_svcm4) v(xdut.gb_ssum1) v(xdut.gb_ssum2) v(xdut.gb_ssum3) v(xdut.gb_ssum4)
++ v(xdut.gb_dout1) v(xdut.gb_dout2) v(xdut.gb_dout3) v(xdut.gb_dout4) v(xdut.gb_dhi1)
++ v(xdut.gb_dhi2) v(xdut.gb_dhi3) v(xdut.gb_dhi4) v(xdut.gb_dcm1) v(xdut.gb_dcm2) v(xdut.gb_dcm3)
++ v(xdut.gb_dcm4) v(xdut.gb_dlo1) v(xdut.gb_dlo2) v(xdut.gb_dlo3) v(xdut.gb_dlo4) v(xdut.gb_din1)
++ v(xdut.gb_din2) v(xdut.gb_rout) v(xdut.gb_rsum)
 meas tran tvalid when v(valid)=0.5 rise=1
 let frame_start = tvalid - 4.9u
 let hold_end = tvalid - 1.8u - 10n

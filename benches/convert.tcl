@@ -48,8 +48,28 @@ proc convert::figures {values} {
     return $figures
 }
 
+# Least time from an enable settling to the first switch closing, over the frame after the
+# release, from the deck's table of clk, 29 enables, 28 g and 28 gb lines
+proc convert::enable_margin_ns {path values} {
+    set enables {}
+    set gates {}
+    set bars {}
+    for {set index 2} {$index <= 30} {incr index} {
+        lappend enables $index
+    }
+    for {set index 31} {$index <= 58} {incr index} {
+        lappend gates $index
+        lappend bars [expr {$index + 28}]
+    }
+    set result [measure::enable_margin $path [measure::need $values vdd_v] 1 $enables $gates $bars \
+        [measure::need $values release_s]]
+    return [expr {1e9 * [dict get $result margin]}]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    set figures [convert::figures [measure::values [file join $env(SIGNOFF_DIR) run.log]]]
+    set values [measure::values [file join $env(SIGNOFF_DIR) run.log]]
+    set figures [convert::figures $values]
+    dict set figures enable_margin_ns [convert::enable_margin_ns [file join $env(SIGNOFF_DIR) enables.txt] $values]
     dict for {name value} $figures {
         measure::report $name $value
     }

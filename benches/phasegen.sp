@@ -268,6 +268,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata gates.txt v(clk) v(clk_seq) v(strobe) v(cmfb_p1) v(cmfb_p1b) v(cmfb_p2) v(cmfb_p2b) v(vdd) v(g_svcm1) v(gb_svcm1) v(g_svcm2) v(gb_svcm2) v(g_svcm3) v(gb_svcm3) v(g_svcm4) v(gb_svcm4) v(g_ssum1) v(gb_ssum1) v(g_ssum2) v(gb_ssum2) v(g_ssum3) v(gb_ssum3) v(g_ssum4) v(gb_ssum4) v(g_dout1) v(gb_dout1) v(g_dout2) v(gb_dout2) v(g_dout3) v(gb_dout3) v(g_dout4) v(gb_dout4) v(g_dhi1) v(gb_dhi1) v(g_dhi2) v(gb_dhi2) v(g_dhi3) v(gb_dhi3) v(g_dhi4) v(gb_dhi4) v(g_dcm1) v(gb_dcm1) v(g_dcm2) v(gb_dcm2) v(g_dcm3) v(gb_dcm3) v(g_dcm4) v(gb_dcm4) v(g_dlo1) v(gb_dlo1) v(g_dlo2) v(gb_dlo2) v(g_dlo3) v(gb_dlo3) v(g_dlo4) v(gb_dlo4) v(g_din1) v(gb_din1) v(g_din2) v(gb_din2) v(g_rout) v(gb_rout) v(g_rsum) v(gb_rsum)
+
+* enable margin table: time, clk, the 29 enables, the 28 g and the 28 gb lines
+unset wr_vecnames
+wrdata margin.txt v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssum2) v(en_ssum3) v(en_ssum4) v(en_dout1) v(en_dout2) v(en_dout3) v(en_dout4) v(en_dhi1) v(en_dhi2) v(en_dhi3) v(en_dhi4) v(en_dcm1) v(en_dcm2) v(en_dcm3) v(en_dcm4) v(en_dlo1) v(en_dlo2) v(en_dlo3) v(en_dlo4) v(en_din1) v(en_din2) v(en_rout) v(en_rsum) v(en_strobe) v(g_svcm1) v(g_svcm2) v(g_svcm3) v(g_svcm4) v(g_ssum1) v(g_ssum2) v(g_ssum3) v(g_ssum4) v(g_dout1) v(g_dout2) v(g_dout3) v(g_dout4) v(g_dhi1) v(g_dhi2) v(g_dhi3) v(g_dhi4) v(g_dcm1) v(g_dcm2) v(g_dcm3) v(g_dcm4) v(g_dlo1) v(g_dlo2) v(g_dlo3) v(g_dlo4) v(g_din1) v(g_din2) v(g_rout) v(g_rsum) v(gb_svcm1) v(gb_svcm2) v(gb_svcm3) v(gb_svcm4) v(gb_ssum1) v(gb_ssum2) v(gb_ssum3) v(gb_ssum4) v(gb_dout1) v(gb_dout2) v(gb_dout3) v(gb_dout4) v(gb_dhi1) v(gb_dhi2) v(gb_dhi3) v(gb_dhi4) v(gb_dcm1) v(gb_dcm2) v(gb_dcm3) v(gb_dcm4) v(gb_dlo1) v(gb_dlo2) v(gb_dlo3) v(gb_dlo4) v(gb_din1) v(gb_din2) v(gb_rout) v(gb_rsum)
+set wr_vecnames
+
 linearize en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4 en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4 en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4 en_din1 en_din2 en_rout en_rsum en_strobe
 wrdata enables.txt v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssum2) v(en_ssum3) v(en_ssum4) v(en_dout1) v(en_dout2) v(en_dout3) v(en_dout4) v(en_dhi1) v(en_dhi2) v(en_dhi3) v(en_dhi4) v(en_dcm1) v(en_dcm2) v(en_dcm3) v(en_dcm4) v(en_dlo1) v(en_dlo2) v(en_dlo3) v(en_dlo4) v(en_din1) v(en_din2) v(en_rout) v(en_rsum) v(en_strobe)
 .endc

@@ -326,10 +326,13 @@ proc phasegen::analyse {waves enables} {
         gate_skew_ns [expr {[::tcl::mathfunc::max {*}$skews] * 1e9}] \
         gate_edge_ns [expr {[::tcl::mathfunc::max {*}$edges] * 1e9}]]
     dict set figures period $period
+    dict set figures supply $vdd
+    dict set figures start [lindex $measured 0]
     return [dict merge $figures [strobe $waves $enables $measured $clk $vdd] [cmfb $waves $measured $clk $vdd]]
 }
 
-# Strobe high through the low clk phase exactly when its enable is set
+# One strobe pulse from each falling clk edge whose enable is set, none otherwise, and the strobe
+# low through the high clk phase. The lead is the time from its end to the next rising edge.
 proc phasegen::strobe {waves enables measured clk vdd} {
     variable settle
     set times [column $waves time]
@@ -337,30 +340,39 @@ proc phasegen::strobe {waves enables measured clk vdd} {
     set half [expr {$vdd / 2}]
     set crossings [crossings $times $values $half]
     set errors 0
-    set delays {}
+    set widths {}
+    set leads {}
     foreach edge $measured {
         set fall [first_after $clk -1 $edge]
-        set enabled [expr {[value_at [column $enables time] [column $enables v(en_strobe)] [expr {$edge + $settle}]] > $half}]
-        if {[value_at $times $values [expr {$edge + $settle}]] > $half} {
-            incr errors
-        }
-        if {([value_at $times $values [expr {$fall + $settle}]] > $half) != $enabled} {
+        if {[llength [between $crossings 1 $edge $fall]] || [value_at $times $values [expr {$edge + $settle}]] > $half} {
             incr errors
         }
         set next [first_after $clk 1 $fall]
-        if {$enabled && $next ne ""} {
-            set low [first_after $crossings -1 [expr {$next - 1e-9}]]
-            if {$low eq ""} {
+        set stop [expr {$next eq "" ? [lindex $times end] : $next}]
+        set enabled [expr {[value_at [column $enables time] [column $enables v(en_strobe)] [expr {$edge + $settle}]] > $half}]
+        set rises [between $crossings 1 $fall $stop]
+        if {!$enabled} {
+            if {[llength $rises]} {
                 incr errors
-            } else {
-                lappend delays [expr {$low - $next}]
             }
+            continue
+        }
+        set drop [first_after $crossings -1 [lindex $rises 0]]
+        if {[llength $rises] != 1 || $drop eq ""} {
+            incr errors
+            continue
+        }
+        lappend widths [expr {$drop - [lindex $rises 0]}]
+        if {$next ne ""} {
+            lappend leads [expr {$next - $drop}]
         }
     }
-    if {![llength $delays]} {
-        error "the strobe never closes at a measured rising edge"
+    if {![llength $widths] || ![llength $leads]} {
+        error "no whole strobe pulse measured"
     }
-    return [dict create strobe_errors $errors strobe_fall_ns [expr {[::tcl::mathfunc::max {*}$delays] * 1e9}]]
+    return [dict create strobe_errors $errors \
+        strobe_width_ns [expr {[::tcl::mathfunc::min {*}$widths] * 1e9}] \
+        strobe_lead_ns [expr {[::tcl::mathfunc::min {*}$leads] * 1e9}]]
 }
 
 proc phasegen::earliest {a b} {
@@ -428,18 +440,36 @@ proc phasegen::energy {log period} {
     return [expr {$energy * $period / ($to - $from)}]
 }
 
+# Least enable margin from the deck's margin table, over the measured edges
+proc phasegen::enable_margin {path vdd from} {
+    variable steps
+    set count [llength [concat {*}$steps]]
+    set enables {}
+    set gates {}
+    set bars {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend enables [expr {2 + $index}]
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        lappend gates [expr {3 + $count + $index}]
+        lappend bars [expr {3 + 2 * $count + $index}]
+    }
+    return [measure::enable_margin $path $vdd 1 $enables $gates $bars $from]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set folder $env(SIGNOFF_DIR)
     set waves [phasegen::waves [file join $folder gates.txt]]
     set enables [phasegen::waves [file join $folder enables.txt]]
     set figures [phasegen::analyse $waves $enables]
     set period [dict get $figures period]
-    dict unset figures period
+    set margin [phasegen::enable_margin [file join $folder margin.txt] [dict get $figures supply] [expr {[dict get $figures start] - 1e-9}]]
+    foreach name {period supply start} {
+        dict unset figures $name
+    }
     dict for {name value} $figures {
         measure::report $name $value
     }
-    # The window row reads both ends under one name.
-    measure::report window_end_ns [dict get $figures window_end_min_ns]
-    measure::report window_end_ns [dict get $figures window_end_max_ns]
+    measure::report enable_margin_ns [expr {[dict get $margin margin] * 1e9}]
     measure::report energy_pj [expr {[phasegen::energy [file join $folder run.log] $period] * 1e12}]
 }

@@ -42,4 +42,43 @@ test figures-missing {a run whose valid never rose fails} -body {
     convert::figures [measure::values [file join $cases convert_failed.log]]
 } -returnCodes error -match glob -result {bit0 is not a finite number*}
 
+# A table in the convert deck's layout: time, clk, 29 enables, 28 g and 28 gb lines. One enable
+# rises 3.0 to 3.2 ns and one switch closes at 5.1 ns (g) or, in the racing case, at 2.1 ns.
+proc enable_table {close_at} {
+    set times {0 0.2e-9 0.5e-9 0.7e-9 2.0e-9 2.2e-9 3.0e-9 3.2e-9 5.0e-9 5.2e-9 50e-9 50.2e-9 100e-9}
+    set path [makeFile {} enables_[string map {. _ - _} $close_at].txt]
+    set stream [open $path w]
+    foreach time $times {
+        set clk [expr {$time >= 0.2e-9 && $time <= 50e-9 ? 1.8 : 0.0}]
+        set enable [expr {$time >= 3.2e-9 ? 1.8 : 0.0}]
+        set gate [expr {$time <= 0.5e-9 || $time >= $close_at + 0.1e-9 ? 1.8 : 0.0}]
+        set row [list $time $clk $enable]
+        for {set index 3} {$index <= 30} {incr index} {
+            lappend row 0.0
+        }
+        lappend row $gate
+        for {set index 2} {$index <= 28} {incr index} {
+            lappend row 0.0
+        }
+        for {set index 1} {$index <= 28} {incr index} {
+            lappend row 1.8
+        }
+        puts $stream $row
+    }
+    close $stream
+    return $path
+}
+
+test enable-margin {the deck's columns give the margin from the settled enable to the closing g} -body {
+    format %.2f [convert::enable_margin_ns [enable_table 5.0e-9] {vdd_v 1.8 release_s 0}]
+} -result 1.92
+
+test enable-margin-race {a switch closing before its enable settles gives a negative margin} -body {
+    format %.2f [convert::enable_margin_ns [enable_table 2.0e-9] {vdd_v 1.8 release_s 0}]
+} -result -1.08
+
+test enable-margin-missing {a run without its table fails} -body {
+    convert::enable_margin_ns [file join $cases no_such_table.txt] {vdd_v 1.8 release_s 0}
+} -returnCodes error -match glob -result {couldn't open*}
+
 cleanupTests

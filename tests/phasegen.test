@@ -33,8 +33,10 @@ proc sample {points at} {
     return [lindex $points end 1]
 }
 
-# Changes replace the gate events of one switch in one period, keyed by "switch period"
-proc synthetic {folder {changes {}}} {
+# Changes replace the gate events of one switch in one period, keyed by "switch period". The strobe
+# rises 0.5 ns after each falling clk edge of an enabled period, or of every period with stray set,
+# and falls after that edge by the entry of strobe_end that the period picks in turn.
+proc synthetic {folder {changes {}} {strobe_end 8e-9} {stray 0}} {
     set vdd 1.8
     set switches [concat {*}$phasegen::steps]
     set opening {0.3e-9 0.7e-9 1.1e-9}
@@ -54,7 +56,10 @@ proc synthetic {folder {changes {}}} {
         lappend p1 [list [expr {$edge + 5.5e-9}] $vdd] [list [expr {$fall + 0.3e-9}] 0]
         set on [expr {$period % 3 != 1}]
         lappend enable_strobe [list [expr {$edge + 2e-9}] [expr {$on * $vdd}]]
-        lappend strobe [list [expr {$edge + 0.3e-9}] 0] [list [expr {$fall + 0.5e-9}] [expr {$on * $vdd}]]
+        if {$on || $stray} {
+            set end [lindex $strobe_end [expr {$period % [llength $strobe_end]}]]
+            lappend strobe [list [expr {$fall + 0.5e-9}] $vdd] [list [expr {$fall + $end}] 0]
+        }
     }
     set step 0
     foreach group $phasegen::steps {
@@ -119,9 +124,17 @@ proc synthetic {folder {changes {}}} {
     foreach name [concat $switches strobe] {
         lappend enable_names v(en_$name)
     }
-    foreach {file names} [list gates.txt $gate_names enables.txt $enable_names] {
+    set margin_names [concat v(clk) $enable_names]
+    foreach side {g gb} {
+        foreach name $switches {
+            lappend margin_names v(${side}_$name)
+        }
+    }
+    foreach {file names header} [list gates.txt $gate_names 1 enables.txt $enable_names 1 margin.txt $margin_names 0] {
         set stream [open [file join $folder $file] w]
-        puts $stream "time [join $names]"
+        if {$header} {
+            puts $stream "time [join $names]"
+        }
         foreach at $times {
             set row [list $at]
             foreach name $names {
@@ -133,12 +146,21 @@ proc synthetic {folder {changes {}}} {
     }
 }
 
-proc run_synthetic {{changes {}}} {
+proc run_synthetic {{changes {}} {strobe_end 8e-9} {stray 0}} {
     set folder [makeDirectory synthetic]
-    synthetic $folder $changes
+    synthetic $folder $changes $strobe_end $stray
     set figures [phasegen::analyse [phasegen::waves [file join $folder gates.txt]] [phasegen::waves [file join $folder enables.txt]]]
     removeDirectory synthetic
     return $figures
+}
+
+# Enable margin of the synthetic run from its margin table, from the fifth rising edge on
+proc synthetic_margin {{changes {}}} {
+    set folder [makeDirectory synthetic]
+    synthetic $folder $changes
+    set result [phasegen::enable_margin [file join $folder margin.txt] 1.8 400e-9]
+    removeDirectory synthetic
+    return [format %.4g [expr {[dict get $result margin] * 1e9}]]
 }
 
 proc rounded {figures names} {
@@ -239,8 +261,8 @@ test reclosures-count {a closing undone later counts, a final closing does not} 
 test analyse-clean {known steps, window, clk_seq, strobe and phases} -body {
     set figures [run_synthetic]
     concat [rounded $figures {order_violations reclosures missed_openings enable_errors strobe_errors cmfb_errors}] \
-        [rounded $figures {step_min_ns window_end_min_ns window_end_max_ns clk_seq_delay_ns clk_seq_margin_ns gate_skew_ns gate_edge_ns strobe_fall_ns cmfb_gap_ns}]
-} -result {0 0 0 0 0 0 0.4 5 5 1.4 0.3 0 0.08 0.3 1.2}
+        [rounded $figures {step_min_ns window_end_min_ns window_end_max_ns clk_seq_delay_ns clk_seq_margin_ns gate_skew_ns gate_edge_ns strobe_width_ns strobe_lead_ns cmfb_gap_ns}]
+} -result {0 0 0 0 0 0 0.4 5 5 1.4 0.3 0 0.08 7.5 42 1.2}
 
 test analyse-early {a step-3 gate that opens first is counted and shortens the step spacing} -body {
     set figures [run_synthetic {{dout1 5} {{0.2e-9 0} {5e-9 1.8}}}]
@@ -272,6 +294,23 @@ test analyse-missed {a closed gate that never opens is counted} -body {
     rounded $figures {missed_openings enable_errors}
 } -result {1 1}
 
+test analyse-strobe-late {a strobe held to the next rising edge has a negative lead} -body {
+    rounded [run_synthetic {} 50.3e-9] {strobe_errors strobe_width_ns strobe_lead_ns}
+} -result {0 49.8 -0.3}
+
+test analyse-strobe-short {a shorter strobe gives its width and a longer lead} -body {
+    rounded [run_synthetic {} 3e-9] {strobe_errors strobe_width_ns strobe_lead_ns}
+} -result {0 2.5 47}
+
+test analyse-strobe-orders {the shortest strobe and the least lead win in either order of the periods} -body {
+    list [rounded [run_synthetic {} {8e-9 3e-9}] {strobe_width_ns strobe_lead_ns}] \
+        [rounded [run_synthetic {} {3e-9 8e-9}] {strobe_width_ns strobe_lead_ns}]
+} -result {{2.5 42} {2.5 42}}
+
+test analyse-strobe-stray {a strobe pulse in each of the two measured periods whose enable is off is an error} -body {
+    rounded [run_synthetic {} 8e-9 1] {strobe_errors strobe_width_ns}
+} -result {2 7.5}
+
 test analyse-short {a run without enough edges fails} -body {
     set folder [makeDirectory short]
     set stream [open [file join $folder gates.txt] w]
@@ -283,6 +322,32 @@ test analyse-short {a run without enough edges fails} -body {
     removeDirectory short
     phasegen::analyse $waves $waves
 } -returnCodes error -match glob -result {1 rising clk edges, more than 4 needed}
+
+# Enable margin, with enables settled 2.09 ns after each edge and gates closing at 5.05 ns
+test margin-clean {the margin table's layout gives the known margin} -body {
+    synthetic_margin
+} -result 2.96
+
+test margin-reclosure {a gate that closes again before its enable settles makes the margin negative} -body {
+    synthetic_margin {{ssum2 6} {{0.7e-9 0} {1.5e-9 1.8} {3e-9 0} {5e-9 1.8}}}
+} -result -0.54
+
+test margin-bar {a gb line closing with its g line held open still counts} -body {
+    set folder [makeDirectory synthetic]
+    synthetic $folder {{rsum 6} {{0.7e-9 0} {3e-9 1.8}}}
+    set rows [measure::table [file join $folder margin.txt]]
+    set stream [open [file join $folder margin.txt] w]
+    foreach row $rows {
+        if {[lindex $row 0] > 600e-9 && [lindex $row 0] < 700e-9} {
+            lset row 58 0.0
+        }
+        puts $stream $row
+    }
+    close $stream
+    set result [phasegen::enable_margin [file join $folder margin.txt] 1.8 400e-9]
+    removeDirectory synthetic
+    format %.3g [expr {[dict get $result margin] * 1e9}]
+} -result 0.96
 
 # Energy
 test energy-period {the integral over five periods gives one period} -body {

@@ -115,30 +115,27 @@ C {devices/lab_pin.sym} -860 -1000 0 1 {name=l8 lab=step4}
 C {sky130_stdcells/buf_2.sym} -900 -900 0 0 {name=xseq VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -940 -900 0 0 {name=l9 lab=step4}
 C {devices/lab_pin.sym} -860 -900 0 1 {name=l10 lab=clk_seq}
-T {Window end: step 4 through an RC of about 4 ns, one smooth ramp, so that an enable launched 3 ns after clk_seq still lands inside the window at ff_hot} -560 -1460 0 0 0.3 0.3 {}
-T {An RC instead of a chain of eleven delay cells: one ramp costs a conversion run far fewer time points than 44 gate edges. It spreads about as widely over the corners (2 to 1) as the chain did} -560 -1430 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_1.sym} -500 -1300 0 0 {name=xwd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -540 -1300 0 0 {name=l11 lab=step4}
-C {devices/lab_pin.sym} -460 -1300 0 1 {name=l12 lab=wdrv}
+T {Window end: clk_seq through an RC into an inverter, one smooth ramp timed from the sequencer's own clock. Sized at ff, -20 C, 1.9 V, where an enable launched 3 ns after clk_seq must still settle 1 ns before any switch closes} -560 -1460 0 0 0.3 0.3 {}
+T {The ramp rises with clk_seq: the inverter's threshold drops at the slow corners, where it then ends the window relatively early and the strobe, on the falling ramp, relatively late. The RC alone spreads 1.8 to 1 over the corners} -560 -1430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -380 -1300 0 0 {name=RW
-L=20
+L=40
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -380 -1330 0 1 {name=l95 lab=wdrv}
+C {devices/lab_pin.sym} -380 -1330 0 1 {name=l95 lab=clk_seq}
 C {devices/lab_pin.sym} -380 -1270 0 1 {name=l96 lab=rc}
 C {devices/lab_pin.sym} -400 -1300 0 0 {name=l97 lab=vss}
-T {about 18 kOhm} -370 -1320 0 0 0.2 0.2 {}
+T {about 45 kOhm} -370 -1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -1300 0 0 {name=CW model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -1330 0 1 {name=l98 lab=rc}
 C {devices/lab_pin.sym} -300 -1270 0 1 {name=l99 lab=vss}
 T {about 210 fF} -290 -1320 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} -500 -1250 0 0 {name=xwe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} -500 -1250 0 0 {name=xwe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -540 -1250 0 0 {name=l100 lab=rc}
-C {devices/lab_pin.sym} -460 -1250 0 1 {name=l101 lab=window_end}
-C {sky130_stdcells/inv_2.sym} -500 -1200 0 0 {name=xendb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -540 -1200 0 0 {name=l13 lab=window_end}
-C {devices/lab_pin.sym} -460 -1200 0 1 {name=l14 lab=endb}
+C {devices/lab_pin.sym} -460 -1250 0 1 {name=l101 lab=endb}
+C {sky130_stdcells/inv_1.sym} -500 -1200 0 0 {name=xwin VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -540 -1200 0 0 {name=l13 lab=endb}
+C {devices/lab_pin.sym} -460 -1200 0 1 {name=l14 lab=window_end}
 T {Each release is low from its step to the window end} -160 -1400 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_2.sym} -100 -1300 0 0 {name=xrelease1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -160 -1320 0 0 {name=l15 lab=ck}
@@ -161,15 +158,16 @@ C {devices/lab_pin.sym} 360 -1320 0 1 {name=l26 lab=g_svcm1,g_svcm2,g_svcm3,g_sv
 C {devices/lab_pin.sym} 360 -1280 0 1 {name=l27 lab=gb_svcm1,gb_svcm2,gb_svcm3,gb_svcm4,gb_ssum1,gb_ssum2,gb_ssum3,gb_ssum4,gb_dout1,gb_dout2,gb_dout3,gb_dout4,gb_dhi1,gb_dhi2,gb_dhi3,gb_dhi4,gb_dcm1,gb_dcm2,gb_dcm3,gb_dcm4,gb_dlo1,gb_dlo2,gb_dlo3,gb_dlo4,gb_din1,gb_din2,gb_rout,gb_rsum}
 C {devices/lab_pin.sym} 300 -1340 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 300 -1260 0 0 {name=l29 lab=vss}
-T {Strobe while clk is low, when the enable says so} 240 -1100 0 0 0.3 0.3 {}
+T {Strobe from the falling clk edge to the window end that follows it, when the enable says so. The comparators reset mid-period, so their kickback settles before the next sampling edge} 240 -1100 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 300 -1000 0 0 {name=xstrobe_off VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 260 -1000 0 0 {name=l30 lab=en_strobe}
 C {devices/lab_pin.sym} 340 -1000 0 1 {name=l31 lab=strobe_off}
-C {sky130_stdcells/nor2_2.sym} 300 -900 0 0 {name=xstrobe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 240 -920 0 0 {name=l32 lab=ck}
-C {devices/lab_pin.sym} 240 -880 0 0 {name=l33 lab=strobe_off}
+C {sky130_stdcells/nor3_2.sym} 300 -900 0 0 {name=xstrobe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 240 -940 0 0 {name=l32 lab=ck}
+C {devices/lab_pin.sym} 240 -900 0 0 {name=l33 lab=strobe_off}
+C {devices/lab_pin.sym} 240 -860 0 0 {name=l102 lab=endb}
 C {devices/lab_pin.sym} 360 -900 0 1 {name=l34 lab=strobe}
-T {CMFB phases: p1 from the window end to the falling edge, p2 from the chain falling to the rising edge} 240 -800 0 0 0.3 0.3 {}
+T {CMFB phases: p1 from the window end to the falling edge, p2 from the window end after the falling edge to the rising edge} 240 -800 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 300 -700 0 0 {name=xp1b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 -720 0 0 {name=l35 lab=ck}
 C {devices/lab_pin.sym} 240 -680 0 0 {name=l36 lab=window_end}
