@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was brought up, with its cause and the fix.
+Each entry is a failure met while the circuit was brought up and drawn, with its cause and the fix.
 
 ## OTA, CMFB and bias
 
@@ -42,6 +42,14 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 **Channels without their gb buffer.** Taking gb straight from each channel's NAND, without the clkbuf_2, cut the same 2.6 us to 89 s, but g then followed gb by 0.23 ns at ff_hot to 0.42 ns at ss_cold, clk_seq rose 0.15 to 0.2 ns before the last step-3 gate had opened, and at ff_hot with the sequencer's enables 3 ns after clk_seq the held input came out 7 % small (code 892 for 909 at +0.62 V; with enables 1 ns after clk_seq, code 908). The phasegen rows did not see it. The channels keep their clkbuf_2.
 
+**Switches closing before the enables.** At ff_hot the switches closed again in their tracking state 4.7 ns after the hold's clock edge and opened together, without the three-step order, when the enables arrived at 5.4 ns, so the +0.62 V input was held 0.6 % short (0.6161 V, code 906). The convert deck's enables came 4 ns after clk_seq, not the 3 ns of logic_delay, because d_cosim adds an output delay of 1 ns of its own unless its model sets one, and the phasegen bench launched its enables at exactly enable_delay and never saw the race. The sequencer include now gives d_cosim 1 ns and the clock delay buffer logic_delay less 1 ns (1 ps in d_cosim gave time-reversal errors whenever ngspice rejected a step), and the window end is timed from clk_seq through 45 kOhm instead of from step 4 through 18 kOhm. The phasegen bench prints the enable margin, which on the old circuit is -0.77 ns at ff_hot with enables 4 ns after clk_seq and +0.20 ns at ff, -20 C, 1.9 V with 3 ns; on the new one it is at least 1.45 ns at every corner and crossing.
+
+**Window stretched at the slow corners by its own inverter.** The old window end was a falling ramp into an inv_1 whose threshold, set by its hvt PMOS, sits at 0.33 vdd at ss_cold and 0.40 vdd at ff_cold, so the ramp took 3.4 ns from mid-rail to the threshold at ss_cold against 1.1 ns at ff_cold. The window spread 2.05 to 1 over the corners and a window sized for ff_cold ended at 11.8 ns at ss_cold. The ramp now rises into an inv_2, where the low threshold shortens the slow corners instead (1.88 to 1). A nand2 with tied inputs (2.09 to 1) and a nor2 did not help.
+
+**Comparators reset at the sampling edge.** The strobe, NOR(ck, strobe_off), fell at the rising clock edge, so the StrongARM latches reset just as step 1 opened the sampling switches. Their reset kickback depends on the decision they hold and moved the output by 1 to 3 mV between 0.2 and 0.5 ns after the edge, which the sampling capacitor kept: pair B's first amplification at +0.62 V was 0.99 mV off at tt, and the new residue bench read 0.16 % on pair B. The strobe is now a nor3 of ck, strobe_off and endb, so it ends at the window end after the falling edge and the latches reset 35 ns or more before the next sampling edge. The same conversion then amplifies every cycle within 0.22 mV of its ideal.
+
+**Strobe and decision time follow different corners.** The strobe is timed by the RC, the comparator's decision by the transistors. At the crossing ss_cold_rc_low (slow transistors, low resistance and capacitance) the strobe lasts 8.5 ns against a decision time of 3.3 ns at 1 mV, 2.6 times rather than the three times the strobe rows ask at the corners. A longer strobe from a second resistor cost 3.5 ns of lead at ss_cold and was left out. It is recorded, not fixed.
+
 **Bench flip-flops 1 ns late.** XSPICE d_dff models default to 1 ns output delays, so the bench's enables arrived 1 ns later than `enable_delay` said and gates reclosed after the window. The model sets its delays to 1 ps.
 
 ## MDAC and benches
@@ -56,4 +64,25 @@ Each entry is a failure met while the first circuit was brought up, with its cau
 
 **The averaging bench lost its sequencer in its second run.** The bench first ran the equal and the unequal capacitors one after the other with `alterparam` and `reset`, and d_cosim came back from the reset with no ports. One sequencer now drives two converters in one run.
 
+**Residue bench started from an unsettled common mode.** With 15 tracking periods after the operating point, the output common mode at the first hold was still 48 mV above vcm, because the operating point leaves the CMFB's switched capacitors uncharged. The bench tracks for 25 periods before its first frame.
+
 **Convert runs of an hour and more.** Floating nodes (held capacitor plates, open switches) made ngspice take about twelve Newton iterations a time point. `rshunt=1e12` (a 1 TOhm path from every node, 3 uV of droop on a 250 fF plate over 1 us) brought that to about four, and KLU halved the matrix time.
+
+**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage). `option xtrtol=4` brings it to about 75 s and 12,300 time points with the same codes; the held input moves by 2 uV against the run at 1. At 7 the held common mode moved by 3 mV, so 4 was kept.
+
+## Layout
+
+**Bottom contact facing the next top plate.** Each MIM unit's metal4 bottom-plate contact faced the next unit's top plate about 1.7 um away, about 0.3 fF a gap. Between pairs that is coupling from the output to the summing node while the other pair samples the output, 0.086 fF a phase against the 0.05 fF budget. Mirroring columns 2, 4 and 5, a grounded metal4 line in the one gap where the pairs' plates face, and a metal4 sheet over the bottom-plate tracks brought it to 0.006 fF.
+
+**Top-plate tracks at 0.8 um pitch.** They coupled about 10 fF to each other and loaded the summing node with about 60 fF. Grouping them by pair with wider gaps, and the ground plane under the summing-node runs only, brought that to 52 fF.
+
+**Gate lines stopping short.** Gate lines that stopped at the n-side switch pads gave sump 1.7 fF more gate coupling than sumn. They now run through the whole n row.
+
+**Mirrored switches meeting on the vss rail.** Tap rings of two switch cells mirrored about a shared vss rail were 0.16 um apart (diff/tap.3, li.3, mcon.2). The devices moved up 0.1 um in the cell.
+
+**Metal3 halo.** A metal3 bar joining two dummy plates 1.19 um apart tripped the wide-metal spacing rule met3.3c. The column pitch became 10.85 um.
+
+**Vias over a subcell's via.** Bus vias landing on the switch cell's own via1 made Magic report a partial overlap between subcells. The buses keep clear of those heights.
+
+**Long joins inside the switch.** Long parallel metal2 joins of the two switch terminals gave 2.5 fF from a to b. Short joins give 1.63 fF; the rest comes from the generator's source and drain strips.
+
