@@ -5,6 +5,10 @@ OTA DC gain over the output swing
 * and the 10 Hz AC response is the open-loop gain there; a bench servo on cmfb holds the
 * output common mode at vcm.
 
+* Each side swings to vcm +-0.428 V: 0.4 V of residue and 28 mV of common-mode error at the
+* hold, the most the converter has read (ss_cold). The error can fall on either side of vcm,
+* so both ends of the sweep carry it.
+
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias ibias vbn vbcn vbcp vbcm vdd 0 bias
@@ -31,7 +35,7 @@ coutn outn 0 300f
 
 .control
 set num_threads=1
-foreach level -0.85 -0.6375 -0.425 -0.2125 0 0.2125 0.425 0.6375 0.85
+foreach level -0.856 -0.642 -0.428 -0.214 0 0.214 0.428 0.642 0.856
   alter vtarget dc=$level
   op
   let swing = v(outp)-v(outn)

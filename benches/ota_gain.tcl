@@ -5,6 +5,8 @@ namespace eval ota_gain {
     # A point counts only when the servo put the output within this of its target
     variable tolerance 0.005
     variable expected 9
+    # Differential swing that both ends of the sweep must reach: 2 x (0.4 V + 28 mV)
+    variable reach 0.856
 }
 
 # {target swing gain_db} for every point of the log, in order
@@ -40,12 +42,18 @@ proc ota_gain::points {path} {
     return $points
 }
 
-# The lowest gain; every expected point must be there and on its target
+# The lowest gain; every expected point must be there and on its target, and the sweep
+# must cover the whole swing in both directions
 proc ota_gain::minimum {points} {
     variable tolerance
     variable expected
+    variable reach
     if {[llength $points] != $expected} {
         error "[llength $points] gain points, $expected expected"
+    }
+    set targets [lsort -real [lmap point $points {lindex $point 0}]]
+    if {[lindex $targets 0] > -$reach + $tolerance || [lindex $targets end] < $reach - $tolerance} {
+        error "sweep from [lindex $targets 0] to [lindex $targets end] V does not reach +-$reach V"
     }
     set lowest ""
     foreach point $points {

@@ -10,7 +10,7 @@ test gain-minimum {the lowest of nine points, at the top of the swing} -body {
 test gain-points {points keep their target, swing and gain in order} -body {
     set points [ota_gain::points [file join $cases ota_gain_log.txt]]
     list [llength $points] [lindex $points 0] [lindex $points 4 2]
-} -result {9 {-0.85 -0.8499982037 71.2} 74.4}
+} -result {9 {-0.856 -0.8559982037 71.2} 74.4}
 
 test gain-both-orders {the lowest wins whichever end of the swing it is at} -body {
     set points [ota_gain::points [file join $cases ota_gain_log.txt]]
@@ -25,7 +25,7 @@ test gain-low-first {a low point first is still found} -body {
 
 test gain-missing {a point without its gain fails} -body {
     ota_gain::points [file join $cases ota_gain_missing.txt]
-} -returnCodes error -match glob -result {point 0.85 has no gain}
+} -returnCodes error -match glob -result {point 0.856 has no gain}
 
 test gain-garbled {a gain that is no number fails} -body {
     ota_gain::points [file join $cases ota_gain_garbled.txt]
@@ -33,10 +33,21 @@ test gain-garbled {a gain that is no number fails} -body {
 
 test gain-off-target {an output the servo did not reach fails} -body {
     ota_gain::minimum [ota_gain::points [file join $cases ota_gain_off_target.txt]]
-} -returnCodes error -match glob -result {output at 0.39 V missed its target 0.425 V}
+} -returnCodes error -match glob -result {output at 0.39 V missed its target 0.428 V}
 
 test gain-short {fewer points than the sweep has fail} -body {
     ota_gain::minimum [lrange [ota_gain::points [file join $cases ota_gain_log.txt]] 1 end]
 } -returnCodes error -result {8 gain points, 9 expected}
+
+test gain-narrow {a sweep that stops at +-0.85 V, short of the swing, fails} -body {
+    ota_gain::minimum [ota_gain::points [file join $cases ota_gain_narrow.txt]]
+} -returnCodes error -result {sweep from -0.85 to 0.85 V does not reach +-0.856 V}
+
+test gain-one-end-short {a sweep that reaches only one end of the swing fails} -body {
+    set points [ota_gain::points [file join $cases ota_gain_log.txt]]
+    lset points 8 0 0.85
+    lset points 8 1 0.85
+    ota_gain::minimum $points
+} -returnCodes error -result {sweep from -0.856 to 0.85 V does not reach +-0.856 V}
 
 cleanupTests

@@ -10,11 +10,11 @@ T {Feeds the PMOS reference} 90 180 0 0 0.25 0.25 {}
 T {PMOS reference diode, long for matching of the 5 uA copies} 390 180 0 0 0.25 0.25 {}
 T {vbn: one unit of the tail and sinks (0.59 uA/um at L = 2 um)} 90 380 0 0 0.25 0.25 {}
 T {Replica of M7 at 5 uA} 90 580 0 0 0.25 0.25 {}
-T {About 44 kOhm: holds the sink drains near 0.22 V with little temperature drift} 70 680 0 0 0.25 0.25 {}
+T {About 45 kOhm: holds the sink drains near 0.25 V with little temperature drift} 70 680 0 0 0.25 0.25 {}
 T {vbcm: one sink unit under a cascode replica, so the CMFB refresh level matches the sinks} 90 1080 0 0 0.25 0.25 {}
 T {Sinks 5 uA from the vbcp stack} 90 1280 0 0 0.25 0.25 {}
 T {Replica of M6 at 5 uA} 390 1180 0 0 0.25 0.25 {}
-T {About 50 kOhm: about 0.27 V across the mirror outputs at ss 85 C} 370 1030 0 0 0.25 0.25 {}
+T {About 48 kOhm: about 0.27 V across the mirror outputs at ss 85 C, the rest of the 0.42 V stack for their cascodes. With low resistors at ff 85 C the mirror outputs get less, so the value balances those two crossings} 370 1030 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
 W=17
 L=2
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l30 lab=cascode_n}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l31 lab=vbcn}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 700 0 0 {name=RN
-L=42
+L=44
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -240,7 +240,7 @@ C {devices/lab_pin.sym} 320 1230 0 1 {name=l49 lab=vbcp}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l50 lab=vbcp}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l51 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 1050 0 0 {name=RP
-L=48
+L=47
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

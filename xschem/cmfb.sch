@@ -8,6 +8,7 @@ T {Switched-capacitor CMFB: refresh capacitors take (vcm, vbcm) on p1 and join t
 T {Sense 100 fF a side} 270 -20 0 0 0.25 0.25 {}
 T {Refresh 66 fF: with the sink gates on the CMFB node the error falls by about 0.88 every period} 270 180 0 0 0.25 0.25 {}
 T {Minimum LVT switches: a refresh capacitor only needs 100 kOhm in 40 ns, and small channels keep the injected charge, which shifts the output CM by q/Cr, near 0.1 fC} 90 380 0 0 0.25 0.25 {}
+T {Switches on the gate side are NMOS alone: near vbcm (0.6 V) a PMOS half hardly conducts, and its channel charge did not cancel that of the NMOS, which moved the output CM at the hold by up to 18 mV at ff_hot} 90 410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CSP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=cmfb}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=outp}
@@ -74,24 +75,6 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l17 lab=share_gate_p}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l18 lab=vbcm}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l19 lab=p1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 550 0 0 {name=MPGP1
-W=0.42
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 520 0 1 {name=l21 lab=vbcm}
-C {devices/lab_pin.sym} 320 580 0 1 {name=l22 lab=share_gate_p}
-C {devices/lab_pin.sym} 280 550 0 0 {name=l23 lab=p1b}
-C {devices/lab_pin.sym} 320 550 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MNON1
 W=0.42
 L=0.15
@@ -146,24 +129,6 @@ C {devices/lab_pin.sym} 20 820 0 1 {name=l33 lab=share_gate_n}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l34 lab=vbcm}
 C {devices/lab_pin.sym} -20 850 0 0 {name=l35 lab=p1}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 850 0 0 {name=MPGN1
-W=0.42
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 820 0 1 {name=l37 lab=vbcm}
-C {devices/lab_pin.sym} 320 880 0 1 {name=l38 lab=share_gate_n}
-C {devices/lab_pin.sym} 280 850 0 0 {name=l39 lab=p1b}
-C {devices/lab_pin.sym} 320 850 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MNOP2
 W=0.42
 L=0.15
@@ -218,24 +183,6 @@ C {devices/lab_pin.sym} 20 1120 0 1 {name=l49 lab=share_gate_p}
 C {devices/lab_pin.sym} 20 1180 0 1 {name=l50 lab=cmfb}
 C {devices/lab_pin.sym} -20 1150 0 0 {name=l51 lab=p2}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1150 0 0 {name=MPGP2
-W=0.42
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1120 0 1 {name=l53 lab=cmfb}
-C {devices/lab_pin.sym} 320 1180 0 1 {name=l54 lab=share_gate_p}
-C {devices/lab_pin.sym} 280 1150 0 0 {name=l55 lab=p2b}
-C {devices/lab_pin.sym} 320 1150 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MNON2
 W=0.42
 L=0.15
@@ -290,24 +237,6 @@ C {devices/lab_pin.sym} 20 1420 0 1 {name=l65 lab=share_gate_n}
 C {devices/lab_pin.sym} 20 1480 0 1 {name=l66 lab=cmfb}
 C {devices/lab_pin.sym} -20 1450 0 0 {name=l67 lab=p2}
 C {devices/lab_pin.sym} 20 1450 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1450 0 0 {name=MPGN2
-W=0.42
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1420 0 1 {name=l69 lab=cmfb}
-C {devices/lab_pin.sym} 320 1480 0 1 {name=l70 lab=share_gate_n}
-C {devices/lab_pin.sym} 280 1450 0 0 {name=l71 lab=p2b}
-C {devices/lab_pin.sym} 320 1450 0 1 {name=l72 lab=vdd}
 C {devices/ipin.sym} -800 -400 0 0 {name=p73 lab=outp}
 C {devices/ipin.sym} -800 -380 0 0 {name=p74 lab=outn}
 C {devices/opin.sym} -800 -360 0 0 {name=p75 lab=cmfb}
