@@ -13,9 +13,9 @@ INPUTS  := vin=-0.75,-0.21,0.09,0.62
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE     := build/mdac/mdac.spice
 
-.PHONY: all netlists rtl known-corner sim corners mc crossings check test clean
+.PHONY: all netlists rtl layout layout-gds known-corner sim corners mc crossings check test clean
 
-all: netlists rtl
+all: netlists rtl layout-gds
 
 netlists: $(NETLISTS) $(CORE)
 
@@ -29,9 +29,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 build/xschem/phasegen.spice: $(wildcard xschem/phasegen_*.sch xschem/phasegen_*.sym)
 
 # the MDAC core as one netlist, its leaf cells first, for sign-off of the drawn core
-$(CORE): build/xschem/tgate.spice build/xschem/ota.spice build/xschem/cmfb.spice spice/mdac.spice spice/wires.spice
+$(CORE): build/xschem/tgate.spice build/xschem/ota.spice build/xschem/cmfb.spice spice/mdac.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# The drawn MDAC core: Magic draws it from layout/*.tcl into build/layout, then sign-off runs DRC,
+# LVS and extraction and the core's loop bench, and the MDAC benches of the converter run on the
+# extracted netlist at every corner.
+MAGIC := magic -dnull -noconsole -rcfile $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-gds: build/layout/mdac.gds
+
+build/layout/mdac.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../layout/mdac.tcl < /dev/null > mdac.log 2>&1 || { tail -20 mdac.log; exit 1; }
+	@test -s $@
+
+layout: all layout-gds
+	signoff run signoff/mdac.toml
+	set -e; for corner in $(CORNERS); do for bench in residue loop supply; do \
+	  signoff sim signoff/areflip.toml $$bench --corner $$corner --samples 0 --out build/layout/sim/$$corner; \
+	done; done
 
 rtl: build/rtl/areflip_sequencer.vvp
 

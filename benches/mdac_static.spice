@@ -2,8 +2,9 @@
 * load and DC paths. The deck sets node hold (0 for amplify a1, 1 for hold). The OTA outputs
 * reach the outputs through sources of 0 V and 0 A, where the loop bench injects.
 
+.include build/xschem/bias.spice
+.include build/xschem/comparator.spice
 .include spice/mdac.spice
-.include spice/wires.spice
 
 vdd vdd 0 {vdd}
 vcm_source vcm_source 0 {vdd/2}

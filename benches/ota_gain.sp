@@ -1,5 +1,7 @@
 OTA DC gain over the output swing
 
+.include build/xschem/ota.spice
+
 * The output is stepped by a bench servo that moves the differential input through a
 * 1 TOhm, 1 F low-pass (corner far below 1 mHz), so each point is a true operating point
 * and the 10 Hz AC response is the open-loop gain there; a bench servo on cmfb holds the

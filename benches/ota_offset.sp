@@ -1,5 +1,8 @@
 OTA input offset with its bias and CMFB
 
+.include build/xschem/ota.spice
+.include build/xschem/cmfb.spice
+
 * A bench amplifier feeds a tenth of the differential output back to the inputs, so the
 * OTA settles with its inputs 0.1 % short of the offset that balances its outputs.
 

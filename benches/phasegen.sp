@@ -1,5 +1,7 @@
 Phasegen switch window, enable capture, strobe, CMFB phases and clk_seq
 
+.include build/xschem/tgate.spice
+
 .param enable_delay=3n
 
 * A tighter truncation-error tolerance puts enough time points on every internal edge to read crossings to about 10 ps.

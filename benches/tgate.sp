@@ -1,5 +1,7 @@
 Transmission gate on-resistance over vcm +-0.45 V
 
+.include build/xschem/tgate.spice
+
 vdd vdd 0 {vdd}
 vg g 0 {vdd}
 vgb gb 0 0

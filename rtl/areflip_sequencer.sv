@@ -96,11 +96,12 @@ module areflip_sequencer (
             else if (digit_next < 0) dlo = level;
             else                     dcm = level;
 
-            // sampling pair: the first capacitor takes the a1 residue, the second the a2 residue
+            // sampling pair: the first capacitor takes the a1 residue, the second the a2 residue.
+            // The first stays on the output in a2: sent to vcm, its floating top plate would swing
+            // by the whole residue and couple into the amplifying pair's top plates beside it.
             if (phase_a2) begin
-                dcm = dcm | other;
                 svcm = spare;
-                dout = dout | spare;
+                dout = dout | other | spare;
             end else begin
                 svcm = other | spare;
                 dout = dout | other;

@@ -1,14 +1,13 @@
 * Areflip analog top level: MDAC, comparators, bias and phase generator
 
 * The sequencer (rtl/areflip_sequencer.sv) drives the en_ inputs from clk_seq and reads hi and lo.
-* w1 to w4 pass the capacitor unit sizes to the MDAC.
+* The MDAC's OTA outputs (drvp, drvn) join its outputs here.
 .subckt areflip vinp vinn vrefp vrefn vcm vqp vqn ibias clk
 + en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
 + en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
 + en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4
 + en_din1 en_din2 en_rout en_rsum en_strobe
 + hi lo clk_seq vdd vss
-+ w1=7.75 w2=7.75 w3=7.75 w4=7.75
 
 xphase clk
 + en_svcm1 en_svcm2 en_svcm3 en_svcm4 en_ssum1 en_ssum2 en_ssum3 en_ssum4
@@ -33,7 +32,6 @@ xmdac vinp vinn outp outn outp outn sump sumn cmfb vrefp vrefn vcm
 + g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
 + cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn vbcn vbcp vbcm vdd vss mdac
-+ w1={w1} w2={w2} w3={w3} w4={w4}
 
 xbias ibias vbn vbcn vbcp vbcm vdd vss bias
 

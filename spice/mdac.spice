@@ -2,8 +2,8 @@
 
 * Each 250 fF capacitor is two cap_mim_m3_1 units of 7.75 x 7.75 um (2 fF/um2 over
 * 7.9 x 7.9 um after the kit's edge term). The top plate (c0) faces the summing node
-* because the bottom plate carries the larger substrate parasitic. w1 to w4 set the unit
-* size of C1 to C4 so that a bench can make a pair unequal; they stay equal in the product.
+* because the bottom plate carries the larger substrate parasitic. The array's w1 to w4 set the
+* unit size of C1 to C4 so that a bench can make a pair unequal; they stay equal in the product.
 * The OTA's outputs (drvp, drvn) are ports apart from the outputs that the capacitors and the
 * CMFB see (outp, outn), and the summing nodes and cmfb are ports too, so that a bench can break
 * the loops at the OTA outputs and reach the floating nodes with DC paths. The level above joins
@@ -18,7 +18,6 @@
 + g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
 + cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn vbcn vbcp vbcm vdd vss
-+ w1=7.75 w2=7.75 w3=7.75 w4=7.75
 
 xota sump sumn drvp drvn cmfb vbn vbcn vbcp vdd vss ota
 xcmfb outp outn cmfb vcm vbcm cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vdd vss cmfb
@@ -30,10 +29,7 @@ xarray vinp vinn sump sumn outp outn vrefp vrefn vcm
 + g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
 + g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
 + g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
-+ vdd vss mdac_array w1={w1} w2={w2} w3={w3} w4={w4}
-
-* estimated wiring until the block is drawn
-xwires sump sumn outp outn cmfb vss mdac_wires
++ vdd vss mdac_array
 .ends mdac
 
 * Capacitors and switches. They are a subcircuit of their own so that a bench can open the
@@ -137,8 +133,4 @@ xrout_p outp vcm g_rout gb_rout vdd vss tgate
 xrout_n outn vcm g_rout gb_rout vdd vss tgate
 xrsum_p sump vcm g_rsum gb_rsum vdd vss tgate
 xrsum_n sumn vcm g_rsum gb_rsum vdd vss tgate
-
-* estimated wiring of the plates until the block is drawn
-xplates top1_p top2_p top3_p top4_p top1_n top2_n top3_n top4_n
-+ bot1_p bot2_p bot3_p bot4_p bot1_n bot2_n bot3_n bot4_n vss plate_wires
 .ends mdac_array

@@ -1,4 +1,5 @@
-* Estimated wire loads of the schematic levels, to be dropped once a level is drawn
+* Estimated wire loads of the schematic levels. The MDAC core is drawn, so its loads serve only
+* the averaging bench, which builds two MDACs from their schematic parts.
 
 * MDAC core: summing nodes, outputs and CMFB node
 .subckt mdac_wires sump sumn outp outn cmfb vss
@@ -8,27 +9,6 @@ coutp outp vss 30f
 coutn outn vss 30f
 ccmfb cmfb vss 5f
 .ends mdac_wires
-
-* Capacitor plates. Bottom plates carry about 4 fF of metal3 to substrate under each 250 fF capacitor.
-.subckt plate_wires top1_p top2_p top3_p top4_p top1_n top2_n top3_n top4_n
-+ bot1_p bot2_p bot3_p bot4_p bot1_n bot2_n bot3_n bot4_n vss
-ctop1_p top1_p vss 3f
-ctop2_p top2_p vss 3f
-ctop3_p top3_p vss 3f
-ctop4_p top4_p vss 3f
-ctop1_n top1_n vss 3f
-ctop2_n top2_n vss 3f
-ctop3_n top3_n vss 3f
-ctop4_n top4_n vss 3f
-cbot1_p bot1_p vss 6f
-cbot2_p bot2_p vss 6f
-cbot3_p bot3_p vss 6f
-cbot4_p bot4_p vss 6f
-cbot1_n bot1_n vss 6f
-cbot2_n bot2_n vss 6f
-cbot3_n bot3_n vss 6f
-cbot4_n bot4_n vss 6f
-.ends plate_wires
 
 * Top level: gate lines across the switch array, clocks and decisions
 .subckt areflip_wires

@@ -1,0 +1,206 @@
+# Switched-capacitor CMFB: one cluster per output, the outp side above the outn side
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+start_cell cmfb
+
+# Each cluster, from west to east: sense capacitor (bottom plate on the output, top plate on
+# cmfb), four NMOS and two PMOS switches, refresh capacitor. The switches' strips run down
+# (NMOS) or up (PMOS) to horizontal metal2 tracks; metal3 joins the tracks of one net, and
+# metal4 reaches the capacitor top plates. The two clusters meet east of the refresh
+# capacitors, where the shared nets and the clock lines are joined on metal3.
+set width 32.4
+set height 28.5
+set cluster_height 14.5
+set switch_x {11.5 13.3 15.1 16.9}
+
+proc hbar {layer y x1 x2 {w 0.32}} {
+    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+}
+proc vbar {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+proc via123 {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
+# Strip of a switch run to a metal2 track
+proc strip_to {x from y} {
+    vbar metal1 $x [tcl::mathfunc::min $from $y] [tcl::mathfunc::max $from $y] 0.23
+    via1 $x $y
+}
+
+# Clock, bias and reference lines leave each cluster eastward, at these heights above it
+set line_y {vbcm 3.2 vcm 3.9 p1 6.305 p2 7.0 p2b 8.45 p1b 9.175 vcm_top 11.7}
+set line_x {vbcm 27.0 vcm 27.8 p1 28.6 p2 29.4 p1b 30.2 p2b 31.0 vcm_top 27.8}
+
+proc cluster {c} {
+    global switch_x line_y line_x width
+    lassign $switch_x x0 x1 x2 x3
+    set t1 [expr {$c + 4.6}]
+    set t4 [expr {$c + 2.5}]
+    set t5 [expr {$c + 1.8}]
+    set u1 [expr {$c + 11.0}]
+    set u3 [expr {$c + 12.4}]
+    foreach name [dict keys $line_y] {
+        set y($name) [expr {$c + [dict get $line_y $name]}]
+    }
+
+    # NMOS switches: out, share_out to vcm, share_gate to vbcm, share_gate to cmfb
+    set yn [expr {$c + 5.9}]
+    set nstrip_top [expr {$yn - 0.365}]
+    set npad [expr {$yn + 0.33}]
+    foreach x [list $x0 $x1 $x2 $x3] {
+        device sky130_fd_pr__nfet_01v8_lvt {w 0.42 l 0.15 nf 1 guard 0 botc 0} $x $yn
+    }
+    strip_to [expr {$x0 - 0.22}] $nstrip_top $t4
+    strip_to [expr {$x0 + 0.22}] $nstrip_top $t1
+    strip_to [expr {$x1 - 0.22}] $nstrip_top $t1
+    strip_to [expr {$x1 + 0.22}] $nstrip_top $y(vcm)
+    strip_to [expr {$x2 - 0.22}] $nstrip_top $y(vbcm)
+    strip_to [expr {$x2 + 0.22}] $nstrip_top $t1
+    strip_to [expr {$x3 - 0.22}] $nstrip_top $t1
+    strip_to [expr {$x3 + 0.22}] $nstrip_top $t5
+
+    # gates: p1 straight from the pad, p2 through a stub above it
+    foreach x [list $x1 $x2] {
+        via1 $x [expr {$npad + 0.075}]
+    }
+    foreach x [list $x0 $x3] {
+        vbar metal1 $x $npad [expr {$y(p2) + 0.16}]
+        via1 $x $y(p2)
+    }
+
+    # PMOS halves of the output-side switches
+    set yp [expr {$c + 9.6}]
+    set pstrip_bottom [expr {$yp + 0.39}]
+    set ppad [expr {$yp - 0.35}]
+    foreach x [list $x0 $x1] {
+        device sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 0.35 nf 1 guard 0 topc 0} $x $yp
+    }
+    strip_to [expr {$x0 - 0.32}] $pstrip_bottom $u3
+    strip_to [expr {$x0 + 0.32}] $pstrip_bottom $u1
+    strip_to [expr {$x1 - 0.32}] $pstrip_bottom $u1
+    strip_to [expr {$x1 + 0.32}] $pstrip_bottom $y(vcm_top)
+    via1 $x1 [expr {$ppad - 0.075}]
+    vbar metal1 $x0 [expr {$y(p2b) - 0.16}] $ppad
+    via1 $x0 $y(p2b)
+
+    # tracks
+    hbar metal2 $t1 [expr {$x0 + 0.22}] [expr {$x1 - 0.22}]
+    hbar metal2 $t1 [expr {$x2 + 0.22}] [expr {$x3 - 0.22}]
+    hbar metal2 $u1 [expr {$x0 + 0.32}] 25.4
+    hbar metal2 $t4 8.1 [expr {$x0 - 0.22}]
+    hbar metal2 $u3 8.1 [expr {$x0 - 0.32}]
+    foreach {name from} [list vbcm [expr {$x2 - 0.22}] vcm [expr {$x1 + 0.22}] vcm_top [expr {$x1 + 0.32}] \
+                             p1 $x1 p2 $x0 p2b $x0 p1b $x1] {
+        hbar metal2 $y($name) $from [expr {[dict get $line_x $name] + 0.2}]
+    }
+
+    # share_out: bottom track to top track, then east into the refresh capacitor's bottom plate
+    # beside its cap, where a via2 may stand
+    set x_share [expr {($x0 + $x1) / 2}]
+    via2 $x_share $t1
+    via2 $x_share $u1
+    vbar metal3 $x_share $t1 $u1
+    via2 25.2 $u1
+
+    # share_gate up to the refresh capacitor's top plate on metal4
+    set x_gate [expr {($x2 + $x3) / 2}]
+    via2 $x_gate $t1
+    via3 $x_gate $t1
+    hbar metal4 $t1 $x_gate 21.25 0.5
+    vbar metal4 21.0 $t1 [expr {$c + 6.3}] 0.5
+
+    # cmfb to the sense capacitor's top plate on metal4
+    via2 [expr {$x3 + 0.22}] $t5
+    via3 [expr {$x3 + 0.22}] $t5
+    hbar metal4 $t5 5.75 [expr {$x3 + 0.47}] 0.5
+
+    # output tracks into the sense capacitor's bottom plate, through stubs that start inside
+    # the plate: metal3 beside a MiM cap must be part of its plate or 1.34 um away
+    via2 8.3 $t4
+    via2 8.3 $u3
+    rect metal3 8.0 [expr {$c + 2.25}] 8.6 [expr {$c + 3.6}]
+    rect metal3 8.0 [expr {$c + 10.4}] 8.6 [expr {$c + 12.65}]
+
+    # sense capacitor turned so that its bottom-plate strip faces the west edge, refresh capacitor
+    device sky130_fd_pr__cap_mim_m3_1 {w 7 l 7} 5.2 [expr {$c + 7.0}] 180
+    device sky130_fd_pr__cap_mim_m3_1 {w 5.6 l 5.6} 22.5 [expr {$c + 8.5}]
+
+    # well and taps
+    rect nwell 10.3 [expr {$c + 8.0}] $width [expr {$c + 14.0}]
+}
+
+cluster 0
+cluster $cluster_height
+
+# Shared nets and clock lines joined between the clusters
+foreach name {vbcm vcm p1 p2 p1b p2b} {
+    set x [dict get $line_x $name]
+    set y0 [expr {[dict get $line_y $name]}]
+    set y1 [expr {$y0 + $cluster_height}]
+    via2 $x $y0
+    via2 $x $y1
+    vbar metal3 $x $y0 $y1
+}
+set x [dict get $line_x vcm]
+foreach y [list 11.7 [expr {11.7 + $cluster_height}]] {
+    via2 $x $y
+}
+vbar metal3 $x 3.9 [expr {11.7 + $cluster_height}]
+
+# cmfb: both sense capacitors' top plates, and the pin on the south edge
+vbar metal4 6.0 1.8 [expr {$cluster_height + 7.0}] 0.5
+vbar metal3 [expr {[lindex $switch_x 3] + 0.22}] 0 1.8
+
+# Rails and taps, drawn after the devices (Magic refines its grid when the first device arrives)
+proc ptap_strip {x1 x2 y} {
+    rect ptap $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
+    rect ptapc [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
+    rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+proc ntap_strip {x1 x2 y} {
+    rect ntap $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
+    rect ntapc [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
+    rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+rect metal1 0 0 $width 1.0
+ptap_strip 0.3 [expr {$width - 0.3}] 0.6
+ntap_strip 10.8 [expr {$width - 0.4}] 13.3
+ptap_strip 10.4 [expr {$width - 0.3}] [expr {$cluster_height + 0.6}]
+rect metal1 0 [expr {$height - 0.9}] $width $height
+ntap_strip 10.8 [expr {$width - 0.4}] [expr {$height - 0.7}]
+
+# the lower n-well and the upper substrate strip reach their rails on metal3, the latter
+# 1.34 um clear of the sense capacitors
+via12 31.8 13.3
+via12 31.8 [expr {$height - 0.45}]
+vbar metal3 31.8 13.3 [expr {$height - 0.45}]
+via12 11.0 [expr {$cluster_height + 0.6}]
+via12 11.0 0.5
+vbar metal3 11.0 0.5 [expr {$cluster_height + 0.6}]
+
+# Ports
+pin vss metal1 0 0 $width 1.0
+pin vdd metal1 0 [expr {$height - 0.9}] $width $height
+pin outp metal3 0 [expr {$cluster_height + 6.5}] 0.9 [expr {$cluster_height + 7.5}]
+pin outn metal3 0 6.5 0.9 7.5
+pin cmfb metal3 [expr {[lindex $switch_x 3] + 0.07}] 0 [expr {[lindex $switch_x 3] + 0.37}] 0.6
+foreach name {vbcm vcm p1 p2 p1b p2b} {
+    set y [expr {[dict get $line_y $name] + $cluster_height}]
+    hbar metal2 $y [dict get $line_x $name] $width
+    pin $name metal2 [expr {$width - 0.6}] [expr {$y - 0.16}] $width [expr {$y + 0.16}]
+}
+
+save cmfb
+writeall force {*}[cellname list children cmfb]
