@@ -4,7 +4,7 @@ Areflip conversion of one DC input, transistors and co-simulated sequencer
 .include spice/mdac.spice
 .include spice/wires.spice
 
-.param vin=0.09 release=1.5u logic_delay=3n
+.param vin=0.09 release=0.8u logic_delay=3n
 
 * supply, ramped over 0.5 us, and bench references through 50 ohm
 vsupply supply 0 pwl(0 0 0.5u {vdd})
@@ -38,8 +38,8 @@ xdut vinp vinn vrefp vrefn vcm vqp vqn ibias clk
 + en_din1 en_din2 en_rout en_rsum en_strobe
 + hi lo clk_seq vdd 0 areflip
 
-* sequencer, out of reset 1 us after the ramp while its reset holds the outputs at vcm; the hold
-* comes 3 us later, after the thirty tracking periods
+* sequencer, out of reset 0.3 us after the ramp while its reset holds the outputs at vcm; the hold
+* comes 3.1 us later, after the thirty tracking periods, and the code 5 us after the release
 vrst rst 0 pwl(0 0 {release} 0 {release+0.2n} {vdd})
 .include benches/sequencer.spice
 
@@ -52,8 +52,9 @@ set num_threads=1
 option klu rshunt=1e12
 
 * ngspice cuts the truncation tolerance to 1 wherever XSPICE devices are present, which
-* doubled this run's time points. 4 keeps the held input within 2 uV of the run at 1.
-option xtrtol=4
+* doubled this run's time points. At 7, the value for analog circuits, the held input of the
+* extracted core stays within 10 uV of the run at 4 and the codes are the same.
+option xtrtol=7
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(xdut.outp) v(xdut.outn) v(vcm) i(vsupply)
 save v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssum2) v(en_ssum3)
@@ -70,7 +71,7 @@ save v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssu
 + v(xdut.gb_dhi2) v(xdut.gb_dhi3) v(xdut.gb_dhi4) v(xdut.gb_dcm1) v(xdut.gb_dcm2) v(xdut.gb_dcm3)
 + v(xdut.gb_dcm4) v(xdut.gb_dlo1) v(xdut.gb_dlo2) v(xdut.gb_dlo3) v(xdut.gb_dlo4) v(xdut.gb_din1)
 + v(xdut.gb_din2) v(xdut.gb_rout) v(xdut.gb_rsum)
-tran 1n 6.7u
+tran 1n 5.84u
 
 * clk, the 29 enables, the 28 g and the 28 gb lines, for the enable margin
 set wr_singlescale
@@ -91,19 +92,20 @@ wrdata enables.txt v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_s
 meas tran tvalid when v(valid)=0.5 rise=1
 let frame_start = tvalid - 4.9u
 let hold_end = tvalid - 1.8u - 10n
+let read_at = tvalid + 20n
 meas tran idd_avg avg i(vsupply) from=$&frame_start to=$&tvalid
 meas tran hold_outp find v(xdut.outp) at=$&hold_end
 meas tran hold_outn find v(xdut.outn) at=$&hold_end
 meas tran hold_vcm find v(vcm) at=$&hold_end
-meas tran bit0 find v(code0) when v(valid)=0.5 fall=1
-meas tran bit1 find v(code1) when v(valid)=0.5 fall=1
-meas tran bit2 find v(code2) when v(valid)=0.5 fall=1
-meas tran bit3 find v(code3) when v(valid)=0.5 fall=1
-meas tran bit4 find v(code4) when v(valid)=0.5 fall=1
-meas tran bit5 find v(code5) when v(valid)=0.5 fall=1
-meas tran bit6 find v(code6) when v(valid)=0.5 fall=1
-meas tran bit7 find v(code7) when v(valid)=0.5 fall=1
-meas tran bit8 find v(code8) when v(valid)=0.5 fall=1
-meas tran bit9 find v(code9) when v(valid)=0.5 fall=1
+meas tran bit0 find v(code0) at=$&read_at
+meas tran bit1 find v(code1) at=$&read_at
+meas tran bit2 find v(code2) at=$&read_at
+meas tran bit3 find v(code3) at=$&read_at
+meas tran bit4 find v(code4) at=$&read_at
+meas tran bit5 find v(code5) at=$&read_at
+meas tran bit6 find v(code6) at=$&read_at
+meas tran bit7 find v(code7) at=$&read_at
+meas tran bit8 find v(code8) at=$&read_at
+meas tran bit9 find v(code9) at=$&read_at
 .endc
 .end
