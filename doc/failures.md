@@ -18,6 +18,14 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Output common mode 150 mV high at the hold.** The CMFB node carried the gates of the CMFB-steered sinks, about 1.35 pF against 200 fF of sense capacitance, so each refresh moved it by only 1.5 % and its time constant was about 67 periods. While the outputs were reset to vcm the node crept towards vbcm, and when the hold freed them the common mode jumped by 400 mV and was still 150 mV off at the comparator strobe. Six of the ten sink units now sit on vbn and four on the CMFB node (30 and 20 uA), and the refresh capacitors grew from 33 to 66 fF, which brings the time constant to about eight periods. The start-up error fell from 129 mV to 9.4 mV at tt.
 
+**Gain at ss, 85 C, 1.7 V.** The 1:2 PMOS mirror outputs needed 0.2 V of Vdsat in a 0.42 V stack, and the gain was 68.2 dB at the swing end. Wider outputs lowered the hold margin, and shorter ones raised the offset. A 3:4 mirror with 40 uA branches, diode cascodes on vbcp and a trim of the cascode bias resistors give 71.2 dB there over +-0.428 V a side.
+
+**Lead compensation dropped.** A resistor in series with each load capacitor added 7 degrees of hold margin, but it doubled the output kick at the comparators' reset, which then still fell on the sampling edge, and pair B's residue rose from 0.16 to 0.23 % at tt.
+
+**Common mode 23 to 28 mV low at the hold.** The switched-capacitor CMFB settles the output common mode at vcm plus the difference between the gate voltage the sinks need and vbcm. The 1:2 mirror delivered 4.6 % less than twice the diode current, so the sinks needed 10 mV below vbcm, and releasing the outputs from their reset multiplied that by about 2.7. Diode cascodes hold each mirror diode at its output's drain voltage, and the error at the hold is now -1 to +9 mV on the schematic.
+
+**CMFB gate-side PMOS switches.** Near 0.6 V the PMOS halves of the gate-side switches hardly conducted, and their channel charge did not cancel the NMOS halves' (17.8 mV at the hold at ff_hot in a test bench). They are removed.
+
 ## Comparator
 
 **Output glitch on decisions that stayed low.** Both internal nodes of the StrongARM latch dip to about 0.7 V together before one wins, so latch inputs that switch at vdd/2 both fired and q glitched for about 1 ns. The bench read a threshold of 199 mV from it. Inverters with a low switching point now sit in front of the NOR latch.
@@ -68,9 +76,15 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Convert runs of an hour and more.** Floating nodes (held capacitor plates, open switches) made ngspice take about twelve Newton iterations a time point. `rshunt=1e12` (a 1 TOhm path from every node, 3 uV of droop on a 250 fF plate over 1 us) brought that to about four, and KLU halved the matrix time.
 
-**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage). `option xtrtol=4` brings it to about 75 s and 12,300 time points with the same codes; the held input moves by 2 uV against the run at 1. At 7 the held common mode moved by 3 mV, so 4 was kept.
+**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage, schematic). `option xtrtol=4` brought it to about 75 s with the same codes. The extracted core then doubled the cost of each Newton iteration (1.7 ms against 0.8 ms: its transistors come out finger by finger, with about 1,300 wiring capacitors), and the run took 127 s. At `xtrtol=7`, with the sequencer released 0.3 us after the supply ramp instead of 1 us and the code read as valid rises, it takes 90 s at tt, and the held input moves by 10 uV against the run at 4. `option bypass=1` saved another 10 % but moved the held input by 0.6 mV, and was left out.
 
 ## Layout
+
+**Floating top plate beside the summing node.** On the extracted core every a2 residue came out 1.8 % large (residue error 2.3 %, code 906 for 909 at tt). The top-plate tracks of the two pairs run side by side, about 5.7 fF from C3's top plate to C1's and C2's. In a2 the sequencer sent C3's bottom plate to vcm while its top plate floated with the a1 residue on it, so that top plate swung by the whole residue and pushed its charge into the amplifying pair's top plates. The sequencer now leaves the first sampling capacitor on the output in a2, where its top plate stays at vcm within the small a1 to a2 change; the residue error on the extracted core fell to 0.10 % at tt.
+
+**Clock feedthrough into the CMFB.** On the extracted core the output common mode at the hold came out 28 mV high at tt and 48 mV at ff_hot (schematic: -1 and +9 mV), and the start-up error was 24.1 mV at ff_hot against 25 mV. The CMFB's refresh-capacitor nodes couple to its clock lines unequally (1.02 fF to p1b against 0.59 fF to p1), so every clock edge leaves a charge on the refresh capacitors that the CMFB turns into a common-mode offset. Without those 16 capacitors the extracted start-up error at ff_hot was 6.7 mV.
+
+**Gate lines onto floating top plates.** On the extracted core pair B's a1 residue carried a 0.6 mV offset (0.077 %), which took the residue error to 0.133 % at ff_hot. While C4's top plate floats between its sampling edge and the window end, svcm1 turns on, and its gate lines couple 0.30 fF into top4_p and 0.15 fF into top4_n. The difference stays on the pair as a differential charge until the next edge returns it.
 
 **Bottom contact facing the next top plate.** Each MIM unit's metal4 bottom-plate contact faced the next unit's top plate about 1.7 um away, about 0.3 fF a gap. Between pairs that is coupling from the output to the summing node while the other pair samples the output, 0.086 fF a phase against the 0.05 fF budget. Mirroring columns 2, 4 and 5, a grounded metal4 line in the one gap where the pairs' plates face, and a metal4 sheet over the bottom-plate tracks brought it to 0.006 fF.
 
@@ -83,6 +97,14 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 **Metal3 halo.** A metal3 bar joining two dummy plates 1.19 um apart tripped the wide-metal spacing rule met3.3c. The column pitch became 10.85 um.
 
 **Vias over a subcell's via.** Bus vias landing on the switch cell's own via1 made Magic report a partial overlap between subcells. The buses keep clear of those heights.
+
+**Magic's grid.** Anything painted before the first generated device came out at twice its size (the OTA read 188 x 146 um), because Magic refines its internal grid when the first device arrives. Rails and taps are drawn after the devices.
+
+**MiM neighbours.** Metal3 within 1.34 um of a MiM capacitor must be part of its plate, and a via2 may not sit under it. The CMFB's vss strap and bottom-plate vias were moved.
+
+**Latch-up spacing.** Every diffusion must lie within 15 um of a tap, so the OTA has two more tap strips between its rows.
+
+**Notch where a shield met its continuation.** The core's outer shield, 0.5 um wide, met the array's 0.3 um shield beside a via3 pad and left a 0.15 um notch (met4.2). The extension is drawn at the shield's own width.
 
 **Long joins inside the switch.** Long parallel metal2 joins of the two switch terminals gave 2.5 fF from a to b. Short joins give 1.63 fF; the rest comes from the generator's source and drain strips.
 
