@@ -9,6 +9,7 @@ SAMPLES ?= 30
 CONFIG  := signoff/areflip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 INPUTS  := vin=-0.75,-0.21,0.09,0.62
+comma   := ,
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE     := build/mdac/mdac.spice
@@ -66,28 +67,30 @@ sim: known-corner all
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0 --at $(INPUTS) --out build/sim/$(CORNER)
 
 # every corner, then mismatch at tt; the results files keep failures too
+JOBS ?= $(shell nproc)
+
 corners: all
 	@mkdir -p results
-	set -o pipefail; { status=0; for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) convert --corner $$corner --samples 0 --at $(INPUTS) --out build/sim/$$corner || status=1; \
-	done; exit $$status; } 2>&1 | tee results/corners.txt
+	set -o pipefail; signoff sim $(CONFIG) convert --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 \
+	  --at $(INPUTS) -j $(JOBS) --out build/sim/corners 2>&1 | tee results/corners.txt
 
 mc: all
 	@mkdir -p results
-	set -o pipefail; signoff sim $(CONFIG) convert --corner tt --samples $(SAMPLES) --at $(INPUTS) --out build/sim/mc 2>&1 \
-	  | tee results/mc.txt
+	set -o pipefail; signoff sim $(CONFIG) convert --corner tt --samples $(SAMPLES) --at $(INPUTS) -j $(JOBS) \
+	  --out build/sim/mc 2>&1 | tee results/mc.txt
 
 # Each block's shortest bench once at the crossings of the ranges, which CI does not run, and
-# the +0.62 V conversion at the fastest of them
+# the four conversions at the fastest of them
 CROSSINGS       := ss_hot ff_hot_low ff_cold ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := tgate ota_gain loop comparator phasegen residue
 
 crossings: all
 	@mkdir -p results
-	set -o pipefail; { status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
-	done; done; \
-	signoff sim crossings/crossings.toml convert --corner ff_cold --samples 0 --at vin=0.62 --out build/crossings/ff_cold || status=1; \
+	set -o pipefail; { status=0; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) \
+	  --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
+	signoff sim crossings/crossings.toml convert --corner ff_cold --samples 0 --at $(INPUTS) -j $(JOBS) \
+	  --out build/crossings/convert || status=1; \
 	exit $$status; } 2>&1 | tee results/crossings.txt
 
 test:

@@ -80,7 +80,7 @@ foreach {s drive output ota_pin cmfb_pin} {1 drvp outp 60.8 21.5 -1 drvn outn 11
 }
 
 # CMFB output to the OTA's cmfb input
-set cmfb_out_x [expr {$cmfb_x + 17.12}]
+set cmfb_out_x [expr {$cmfb_x + 21.22}]
 set cmfb_in_y [expr {$ota_y + 11.45}]
 rect metal2 [expr {$ota_x + 93.4}] [expr {$cmfb_in_y - 0.16}] $cmfb_out_x [expr {$cmfb_in_y + 0.16}]
 via2 $cmfb_out_x $cmfb_in_y
@@ -98,7 +98,7 @@ rect metal2 168.7 [expr {$vcm_y - 0.2}] $vcm_x [expr {$vcm_y + 0.2}]
 via2 $vcm_x $vcm_y
 
 # References into the CMFB, each strap at the height of the CMFB pin it serves
-set cmfb_pin_y {vbcm 17.7 vcm 18.4 p1 20.805 p2 21.5 p2b 22.95 p1b 23.675}
+set cmfb_pin_y {vbcm 17.7 vcm 18.4 p1 13.8 p1b 14.3 p2 14.8 p2b 15.3}
 foreach {net cmfb_pin} {vcm vcm vbcm vbcm} {
     set y [expr {$cmfb_y + [dict get $cmfb_pin_y $cmfb_pin]}]
     if {$net eq "vcm"} {

@@ -276,11 +276,14 @@ proc place_bank {bank functions} {
         }
 
         # Gate lines from the north edge through both rows. They run on to the bottom of
-        # the n row, past its gate pads, so that both sides see the same gate wiring.
-        global top_edge
+        # the n row, past its gate pads, so that both sides see the same gate wiring. In the
+        # east bank the top-plate tracks pass beside the rows as well, so there the lines run
+        # on to the south edge.
+        global top_edge east_bank
+        set bottom [expr {$bank == $east_bank ? -$top_edge : -15.4}]
         foreach {gate offset} {g -1.2 gb -1.7} {
             set line [expr {$x + $offset}]
-            rect metal2 [expr {$line - 0.16}] -15.4 [expr {$line + 0.16}] $top_edge
+            rect metal2 [expr {$line - 0.16}] $bottom [expr {$line + 0.16}] $top_edge
             pin_later ${gate}_$function metal2 [expr {$line - 0.16}] [expr {$top_edge - 0.5}] [expr {$line + 0.16}] $top_edge
         }
         incr i
@@ -426,6 +429,13 @@ foreach side {1 -1} {
     }
 }
 foreach side {1 -1} { east_side }
+
+# A top plate floats from its sampling edge to the window end, and the gate lines that switch
+# at that edge leave their coupled charge on it. A grounded metal2 line between the drops of
+# the top-plate tracks and the east bank keeps that charge small.
+set drop_shield [expr {$east_bank - 0.5}]
+rect metal2 [expr {$drop_shield - 0.15}] -37.0 [expr {$drop_shield + 0.15}] 37.0
+via1 $drop_shield 0
 
 # plane to vss between the gate lines of each switch, shields onto the plane
 set i 0

@@ -82,9 +82,9 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Floating top plate beside the summing node.** On the extracted core every a2 residue came out 1.8 % large (residue error 2.3 %, code 906 for 909 at tt). The top-plate tracks of the two pairs run side by side, about 5.7 fF from C3's top plate to C1's and C2's. In a2 the sequencer sent C3's bottom plate to vcm while its top plate floated with the a1 residue on it, so that top plate swung by the whole residue and pushed its charge into the amplifying pair's top plates. The sequencer now leaves the first sampling capacitor on the output in a2, where its top plate stays at vcm within the small a1 to a2 change; the residue error on the extracted core fell to 0.10 % at tt.
 
-**Clock feedthrough into the CMFB.** On the extracted core the output common mode at the hold came out 28 mV high at tt and 48 mV at ff_hot (schematic: -1 and +9 mV), and the start-up error was 24.1 mV at ff_hot against 25 mV. The CMFB's refresh-capacitor nodes couple to its clock lines unequally (1.02 fF to p1b against 0.59 fF to p1), so every clock edge leaves a charge on the refresh capacitors that the CMFB turns into a common-mode offset. Without those 16 capacitors the extracted start-up error at ff_hot was 6.7 mV.
+**Clock feedthrough into the CMFB.** On the extracted core the output common mode at the hold came out 28 mV high at tt and 48 mV at ff_hot (schematic: -1 and +9 mV), and the start-up error was 24.1 mV at ff_hot against 25 mV. The CMFB's refresh-capacitor nodes couple to its clock lines unequally (1.02 fF to p1b against 0.59 fF to p1), so every clock edge leaves a charge on the refresh capacitors that the CMFB turns into a common-mode offset. Without those 16 capacitors the extracted start-up error at ff_hot was 6.7 mV. The clock lines now reach the switches on metal3 risers west of them and leave between the two clusters, no share-node track crosses a clock line, and grounded lines sit between the risers and the switches, so that every share node couples less than 0.1 fF to each clock line. A first attempt with the risers between the switches and the capacitors still left 0.25 to 0.36 fF, about 0.08 fF for each crossing. The extracted start-up error at ff_hot is now 6.1 mV.
 
-**Gate lines onto floating top plates.** On the extracted core pair B's a1 residue carried a 0.6 mV offset (0.077 %), which took the residue error to 0.133 % at ff_hot. While C4's top plate floats between its sampling edge and the window end, svcm1 turns on, and its gate lines couple 0.30 fF into top4_p and 0.15 fF into top4_n. The difference stays on the pair as a differential charge until the next edge returns it.
+**Gate lines onto floating top plates.** On the extracted core pair B's a1 residue carried a 0.6 mV offset (0.077 %), which took the residue error to 0.133 % at ff_hot. While C4's top plate floats between its sampling edge and the window end, svcm1 turns on, and its gate lines couple 0.30 fF into top4_p and 0.15 fF into top4_n. The difference stays on the pair as a differential charge until the next edge returns it. The cause was the east bank's gate lines, which ran past the p row to the north edge with nothing like them on the n side; a grounded metal2 line between them and the top-plate drops cut the coupling but left the difference. The bank's 18 lines now run on to the south edge as well, which makes the two sides mirror images (no p/n difference over the 56 lines in the extraction), and the residue error at ff_hot fell to 0.070 %.
 
 **Bottom contact facing the next top plate.** Each MIM unit's metal4 bottom-plate contact faced the next unit's top plate about 1.7 um away, about 0.3 fF a gap. Between pairs that is coupling from the output to the summing node while the other pair samples the output, 0.086 fF a phase against the 0.05 fF budget. Mirroring columns 2, 4 and 5, a grounded metal4 line in the one gap where the pairs' plates face, and a metal4 sheet over the bottom-plate tracks brought it to 0.006 fF.
 
