@@ -3,6 +3,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval phasegen {
+    namespace import ::measure::crossings
     variable steps {
         {svcm1 svcm2 svcm3 svcm4}
         {ssum1 ssum2 ssum3 ssum4 rsum}
@@ -60,22 +61,6 @@ proc phasegen::column {waves name} {
     return [dict get $waves $name]
 }
 
-# Crossings of a level as {time direction} pairs, direction 1 rising and -1 falling
-proc phasegen::crossings {times values level} {
-    set found {}
-    set previous_time [lindex $times 0]
-    set previous [expr {[lindex $values 0] - $level}]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set current [expr {$value - $level}]
-        if {($previous < 0) != ($current < 0)} {
-            set at [expr {$previous_time + ($time - $previous_time) * $previous / ($previous - $current)}]
-            lappend found [list $at [expr {$current > $previous ? 1 : -1}]]
-        }
-        set previous_time $time
-        set previous $current
-    }
-    return $found
-}
 
 # Linear interpolation of a waveform at one time
 proc phasegen::value_at {times values at} {

@@ -19,16 +19,6 @@ set height 28.5
 set cluster_height 14.5
 set switch_x {15.6 17.4 19.2 21.0}
 
-proc hbar {layer y x1 x2 {w 0.32}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-proc vbar {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
 proc via123 {x y} {
     via1 $x $y
     via2 $x $y
@@ -181,26 +171,12 @@ vbar metal4 6.0 1.8 [expr {$cluster_height + 7.0}] 0.5
 vbar metal3 [expr {[lindex $switch_x 3] + 0.22}] 0 1.8
 
 # Rails and taps, drawn after the devices (Magic refines its grid when the first device arrives)
-proc ptap_strip {x1 x2 y} {
-    rect ptap $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
-    rect ptapc [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
-    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
-    rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-}
-proc ntap_strip {x1 x2 y} {
-    rect ntap $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
-    rect ntapc [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
-    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
-    rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-}
 rect metal1 0 0 $width 1.0
-ptap_strip 0.3 [expr {$width - 0.3}] 0.6
-ntap_strip 10.8 [expr {$width - 0.4}] 13.3
-ptap_strip 10.4 [expr {$width - 0.3}] [expr {$cluster_height + 0.6}]
+tap_strip ptap 0.3 [expr {$width - 0.3}] 0.6 1
+tap_strip ntap 10.8 [expr {$width - 0.4}] 13.3 1
+tap_strip ptap 10.4 [expr {$width - 0.3}] [expr {$cluster_height + 0.6}] 1
 rect metal1 0 [expr {$height - 0.9}] $width $height
-ntap_strip 10.8 [expr {$width - 0.4}] [expr {$height - 0.7}]
+tap_strip ntap 10.8 [expr {$width - 0.4}] [expr {$height - 0.7}] 1
 
 # the lower n-well and the upper substrate strip reach their rails on metal3, the latter
 # 1.34 um clear of the sense capacitors

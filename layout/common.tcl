@@ -83,3 +83,49 @@ proc start_cell {name} {
         select clear
     }
 }
+
+# Straight metal pieces centred on a line
+proc hbar {layer y x1 x2 {w 0.32}} {
+    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+}
+proc vbar {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+
+# metal1 to metal3 at one point
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Tap strip centred on y: ptap to the substrate or ntap to the n-well, contacted up to locali,
+# with a metal1 strip over it where asked
+proc tap_strip {type x1 x2 y {metal1 0}} {
+    rect $type $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
+    rect ${type}c [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
+    if {$metal1} {
+        rect metal1 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    }
+}
+
+# Ports are collected while a cell is drawn and labelled at the end in the schematic's order,
+# each exactly once
+set pins {}
+proc pin_later {name layer x1 y1 x2 y2} {
+    global pins
+    lappend pins [list $name $layer $x1 $y1 $x2 $y2]
+}
+proc place_pins {order} {
+    global pins
+    foreach name $order {
+        set found [lsearch -index 0 -all $pins $name]
+        if {[llength $found] != 1} {
+            error "port $name drawn [llength $found] times"
+        }
+        lassign [lindex $pins [lindex $found 0]] name layer x1 y1 x2 y2
+        pin $name $layer $x1 $y1 $x2 $y2
+    }
+}
+

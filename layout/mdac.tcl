@@ -31,10 +31,6 @@ set pins {}
 foreach entry $array_pins {
     if {[lindex $entry 0] ni {sump sumn outp outn vdd vss}} { lappend pins $entry }
 }
-proc pin_later {name layer x1 y1 x2 y2} {
-    global pins
-    lappend pins [list $name $layer $x1 $y1 $x2 $y2]
-}
 
 # Summing nodes from the array's east edge to the OTA inputs, on metal4 between the centre
 # shield and an outer shield, over the array's grounded metal3 plane carried on into the gap
@@ -154,12 +150,7 @@ set port_order {
     g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
     cmfb_p1 cmfb_p1b cmfb_p2 cmfb_p2b vbn vbcn vbcp vbcm vdd vss
 }
-foreach name $port_order {
-    set found [lsearch -index 0 -all $pins $name]
-    if {[llength $found] != 1} { error "port $name drawn [llength $found] times" }
-    lassign [lindex $pins [lindex $found 0]] name layer x1 y1 x2 y2
-    pin $name $layer $x1 $y1 $x2 $y2
-}
+place_pins $port_order
 
 save mdac
 gds write mdac.gds

@@ -34,10 +34,6 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 set pins {}
-proc pin_later {name layer x1 y1 x2 y2} {
-    global pins
-    lappend pins [list $name $layer $x1 $y1 $x2 $y2]
-}
 
 # Floorplan (um)
 set top_edge 50.5
@@ -467,12 +463,7 @@ set port_order {
 }
 pin_later sump metal4 [expr {$width - 0.6}] [expr {$east_sum - 0.15}] $width [expr {$east_sum + 0.15}]
 pin_later sumn metal4 [expr {$width - 0.6}] [expr {-$east_sum - 0.15}] $width [expr {-$east_sum + 0.15}]
-foreach name $port_order {
-    set found [lsearch -index 0 -all $pins $name]
-    if {[llength $found] != 1} { error "port $name drawn [llength $found] times" }
-    lassign [lindex $pins $found] name layer x1 y1 x2 y2
-    pin $name $layer $x1 $y1 $x2 $y2
-}
+place_pins $port_order
 
 save mdac_array
 writeall force {*}[cellname list children mdac_array]

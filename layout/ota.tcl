@@ -14,14 +14,6 @@ set rail 0.75
 set ptap_y 24.0
 set ntap_y 50.75
 
-# Straight metal pieces centred on a line
-proc hbar {layer y x1 x2 {w 0.32}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-proc vbar {layer x y1 y2 {w 0.3}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-
 # Source and drain strip positions of a multi-finger device centred on x
 proc strips {x nf l} {
     set pitch [expr {$l + 0.29}]
@@ -47,25 +39,6 @@ proc gate_strip {x nf l y} {
     hbar metal1 $y [expr {$x - $half}] [expr {$x + $half}] 0.23
 }
 
-# metal1 to metal3 at one point
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# Taps: substrate strip under the vss rail, n-well strip under the vdd rail
-proc ptap_strip {x1 x2 y} {
-    rect ptap $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
-    rect ptapc [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
-    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
-}
-proc ntap_strip {x1 x2 y} {
-    rect ntap $x1 [expr {$y - 0.29}] $x2 [expr {$y + 0.29}]
-    rect ntapc [expr {$x1 + 0.12}] [expr {$y - 0.09}] [expr {$x2 - 0.12}] [expr {$y + 0.09}]
-    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-    rect viali [expr {$x1 + 0.2}] [expr {$y - 0.09}] [expr {$x2 - 0.2}] [expr {$y + 0.09}]
-}
 
 # Row 1: tail and sinks, L = 2 um, gates on top, sources down to vss
 set y1 6.005
@@ -284,16 +257,16 @@ rect metal3 0.2 18.0 1.0 54.5
 # Rails and taps. They are drawn after the devices because Magic refines its internal grid
 # when the first generated device arrives, which would double anything painted before it.
 rect metal1 0 0 $width $rail
-ptap_strip 0.3 [expr {$width - 0.3}] 0.45
+tap_strip ptap 0.3 [expr {$width - 0.3}] 0.45
 rect metal1 0 [expr {$height - 0.9}] $width $height
-ntap_strip 20.8 [expr {$width - 0.4}] [expr {$height - 0.65}]
+tap_strip ntap 20.8 [expr {$width - 0.4}] [expr {$height - 0.65}]
 rect nwell 20.4 37.8 $width $height
 
 # Extra tap strips keep every diffusion within 15 um of a tap: substrate between the NMOS
 # cascodes and the pair, n-well between the PMOS cascodes and the mirror rows
-ptap_strip 21.0 93.5 $ptap_y
+tap_strip ptap 21.0 93.5 $ptap_y
 rect metal1 21.0 [expr {$ptap_y - 0.17}] 93.5 [expr {$ptap_y + 0.17}]
-ntap_strip 21.0 93.5 $ntap_y
+tap_strip ntap 21.0 93.5 $ntap_y
 rect metal1 21.0 [expr {$ntap_y - 0.17}] 93.5 [expr {$ntap_y + 0.17}]
 
 # Ports
