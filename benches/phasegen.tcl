@@ -318,6 +318,22 @@ proc phasegen::analyse {waves enables} {
 
 # One strobe pulse from each falling clk edge whose enable is set, none otherwise, and the strobe
 # low through the high clk phase. The lead is the time from its end to the next rising edge.
+# Fall time (90 % to 10 % of vdd) of the falling edge that crosses mid-rail at a time
+proc phasegen::fall_time {times values at vdd} {
+    set start ""
+    foreach crossing [crossings $times $values [expr {0.9 * $vdd}]] {
+        lassign $crossing time direction
+        if {$direction < 0 && $time <= $at} {
+            set start $time
+        }
+    }
+    set stop [first_after [crossings $times $values [expr {0.1 * $vdd}]] -1 $at]
+    if {$start eq "" || $stop eq ""} {
+        error "no whole falling edge around $at"
+    }
+    return [expr {$stop - $start}]
+}
+
 proc phasegen::strobe {waves enables measured clk vdd} {
     variable settle
     set times [column $waves time]
@@ -327,6 +343,7 @@ proc phasegen::strobe {waves enables measured clk vdd} {
     set errors 0
     set widths {}
     set leads {}
+    set falls {}
     foreach edge $measured {
         set fall [first_after $clk -1 $edge]
         if {[llength [between $crossings 1 $edge $fall]] || [value_at $times $values [expr {$edge + $settle}]] > $half} {
@@ -348,6 +365,7 @@ proc phasegen::strobe {waves enables measured clk vdd} {
             continue
         }
         lappend widths [expr {$drop - [lindex $rises 0]}]
+        lappend falls [fall_time $times $values $drop $vdd]
         if {$next ne ""} {
             lappend leads [expr {$next - $drop}]
         }
@@ -357,7 +375,8 @@ proc phasegen::strobe {waves enables measured clk vdd} {
     }
     return [dict create strobe_errors $errors \
         strobe_width_ns [expr {[::tcl::mathfunc::min {*}$widths] * 1e9}] \
-        strobe_lead_ns [expr {[::tcl::mathfunc::min {*}$leads] * 1e9}]]
+        strobe_lead_ns [expr {[::tcl::mathfunc::min {*}$leads] * 1e9}] \
+        strobe_fall_ns [expr {[::tcl::mathfunc::max {*}$falls] * 1e9}]]
 }
 
 proc phasegen::earliest {a b} {

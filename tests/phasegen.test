@@ -307,6 +307,21 @@ test analyse-strobe-orders {the shortest strobe and the least lead win in either
         [rounded [run_synthetic {} {3e-9 8e-9}] {strobe_width_ns strobe_lead_ns}]
 } -result {{2.5 42} {2.5 42}}
 
+test strobe-fall {the strobe's 0.1 ns ramp falls from 90 % to 10 % in 0.08 ns} -body {
+    rounded [run_synthetic {} 3e-9] {strobe_fall_ns}
+} -result 0.08
+
+test fall-time {fall times of a 1 ns and a 0.2 ns edge, each found around its own mid-rail crossing} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9 4.2e-9}
+    set values {1.8 1.8 0 0 1.8 0}
+    list [format %.3g [expr {1e9 * [phasegen::fall_time $times $values 1.5e-9 1.8]}]] \
+        [format %.3g [expr {1e9 * [phasegen::fall_time $times $values 4.1e-9 1.8]}]]
+} -result {0.8 0.16}
+
+test fall-time-none {an edge that never falls through 10 % fails} -body {
+    phasegen::fall_time {0 1e-9 2e-9} {1.8 1.8 0.9} 1.5e-9 1.8
+} -returnCodes error -result {no whole falling edge around 1.5e-9}
+
 test analyse-strobe-stray {a strobe pulse in each of the two measured periods whose enable is off is an error} -body {
     rounded [run_synthetic {} 8e-9 1] {strobe_errors strobe_width_ns}
 } -result {2 7.5}

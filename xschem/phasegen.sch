@@ -165,8 +165,17 @@ C {devices/lab_pin.sym} 340 -1000 0 1 {name=l31 lab=strobe_off}
 C {sky130_stdcells/nor3_2.sym} 300 -900 0 0 {name=xstrobe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 -940 0 0 {name=l32 lab=ck}
 C {devices/lab_pin.sym} 240 -900 0 0 {name=l33 lab=strobe_off}
-C {devices/lab_pin.sym} 240 -860 0 0 {name=l102 lab=endb}
+C {devices/lab_pin.sym} 240 -860 0 0 {name=l102 lab=end_fast}
 C {devices/lab_pin.sym} 360 -900 0 1 {name=l34 lab=strobe}
+T {The strobe must end on a sharp edge: ended straight from the slow ramp of endb, it took over 1 ns to fall, and the comparators' output latches followed their reset and lost the decision. This NOR latch turns the ramp into one fast edge, set by endb and cleared by ck} 640 -1100 0 0 0.3 0.3 {}
+C {sky130_stdcells/nor2_1.sym} 700 -1000 0 0 {name=xend_fast VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 640 -1020 0 0 {name=l103 lab=ck}
+C {devices/lab_pin.sym} 640 -980 0 0 {name=l104 lab=end_rest}
+C {devices/lab_pin.sym} 760 -1000 0 1 {name=l105 lab=end_fast}
+C {sky130_stdcells/nor2_1.sym} 700 -900 0 0 {name=xend_rest VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 640 -920 0 0 {name=l106 lab=endb}
+C {devices/lab_pin.sym} 640 -880 0 0 {name=l107 lab=end_fast}
+C {devices/lab_pin.sym} 760 -900 0 1 {name=l108 lab=end_rest}
 T {CMFB phases: p1 from the window end to the falling edge, p2 from the window end after the falling edge to the rising edge} 240 -800 0 0 0.3 0.3 {}
 C {sky130_stdcells/nand2_1.sym} 300 -700 0 0 {name=xp1b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 240 -720 0 0 {name=l35 lab=ck}
