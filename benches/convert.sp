@@ -52,9 +52,9 @@ set num_threads=1
 option klu rshunt=1e12
 
 * ngspice cuts the truncation tolerance to 1 wherever XSPICE devices are present, which
-* doubled this run's time points. At 7, the value for analog circuits, the held input of the
-* extracted core stays within 10 uV of the run at 4 and the codes are the same.
-option xtrtol=7
+* doubled this run's time points. 4 keeps the held input within 2 uV of the run at 1. At 7 the
+* steps grew to 0.9 ns across the comparators' reset in mid-period, and their latches came out wrong.
+option xtrtol=4
 save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(xdut.outp) v(xdut.outn) v(vcm) i(vsupply)
 save v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_ssum1) v(en_ssum2) v(en_ssum3)

@@ -56,6 +56,8 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Comparators reset at the sampling edge.** The strobe, NOR(ck, strobe_off), fell at the rising clock edge, so the StrongARM latches reset just as step 1 opened the sampling switches. Their reset kickback depends on the decision they hold and moved the output by 1 to 3 mV between 0.2 and 0.5 ns after the edge, which the sampling capacitor kept: pair B's first amplification at +0.62 V was 0.99 mV off at tt, and the new residue bench read 0.16 % on pair B. The strobe is now a nor3 of ck, strobe_off and endb, so it ends at the window end after the falling edge and the latches reset 35 ns or more before the next sampling edge. The same conversion then amplifies every cycle within 0.22 mV of its ideal.
 
+**Comparators losing their decision at a slow reset.** With the strobe ended straight from endb, which comes off the window-end ramp, the strobe fell over about 1 ns. During that fall the comparator that had decided against its threshold set its output latch as well, so both hi and lo read 1 and the digit came out 0 instead of +1 or -1: +0.62 V at tt gave 767 for 909 (extracted core, truncation tolerance 4). Neither the phasegen bench (strobe width and lead only) nor the comparator bench (its strobe comes from a buf_2) saw it, and an edge at the rising clock edge, which is sharp, never showed it. A NOR latch of two nor2_1, set by endb and cleared by ck, now turns the ramp into one fast edge, the strobe falls in 0.27 to 0.36 ns (phasegen bench), and a row bounds the fall at 0.5 ns. The same conversion then gives 908.
+
 **Strobe and decision time follow different corners.** The strobe is timed by the RC, the comparator's decision by the transistors. At the crossing ss_cold_rc_low (slow transistors, low resistance and capacitance) the strobe lasts 8.5 ns against a decision time of 3.3 ns at 1 mV, 2.6 times rather than the three times the strobe rows ask at the corners. A longer strobe from a second resistor cost 3.5 ns of lead at ss_cold and was left out. It is recorded, not fixed.
 
 **Bench flip-flops 1 ns late.** XSPICE d_dff models default to 1 ns output delays, so the bench's enables arrived 1 ns later than `enable_delay` said and gates reclosed after the window. The model sets its delays to 1 ps.
@@ -76,7 +78,7 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Convert runs of an hour and more.** Floating nodes (held capacitor plates, open switches) made ngspice take about twelve Newton iterations a time point. `rshunt=1e12` (a 1 TOhm path from every node, 3 uV of droop on a 250 fF plate over 1 us) brought that to about four, and KLU halved the matrix time.
 
-**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage, schematic). `option xtrtol=4` brought it to about 75 s with the same codes. The extracted core then doubled the cost of each Newton iteration (1.7 ms against 0.8 ms: its transistors come out finger by finger, with about 1,300 wiring capacitors), and the run took 127 s. At `xtrtol=7`, with the sequencer released 0.3 us after the supply ramp instead of 1 us and the code read as valid rises, it takes 90 s at tt, and the held input moves by 10 uV against the run at 4. `option bypass=1` saved another 10 % but moved the held input by 0.6 mV, and was left out.
+**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage, schematic). `option xtrtol=4` brought it to about 75 s with the same codes and the held input within 2 uV. The extracted core then doubled the cost of each Newton iteration (1.7 ms against 0.8 ms: its transistors come out finger by finger, with about 1,300 wiring capacitors). At `xtrtol=7` a conversion took 90 s, but the steps grew to 0.9 ns across the comparators' reset in mid-period and their output latches came out wrong: -0.75 V at ff_hot gave 256 at 7 and 32 at 4 and at 1, and a mismatch run at 7 (before the strobe latch) had six conversions of 120 off by up to 96 LSB. The deck stays at 4. With the sequencer released 0.3 us after the supply ramp instead of 1 us and the code read as valid rises, a conversion takes about 120 s at tt alone, over the 100 s budget. `option bypass=1` saved another 10 % but moved the held input by 0.6 mV, and was left out.
 
 ## Layout
 
