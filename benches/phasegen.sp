@@ -259,7 +259,10 @@ save g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum en_svcm1 en_svcm2 en_svcm3 en_
 save en_ssum2 en_ssum3 en_ssum4 en_dout1 en_dout2 en_dout3 en_dout4 en_dhi1 en_dhi2 en_dhi3 en_dhi4
 save en_dcm1 en_dcm2 en_dcm3 en_dcm4 en_dlo1 en_dlo2 en_dlo3 en_dlo4 en_din1 en_din2 en_rout en_rsum
 save en_strobe vdd#branch
-tran 1n 1020n
+* Steps of at most 0.2 ns: with nothing but the strobe's load moving in mid-period, ngspice took
+* 0.37 ns steps across the strobe's fall at ff and read 0.47 ns of fall and 6.3 ns of width where
+* 0.2 ns steps and 0.05 ns steps both give 0.21 ns and 6.81 ns (ff, 85 C, 1.7 V).
+tran 1n 1020n 0 0.2n
 
 * energy over the five measured periods
 let power = -v(vdd)*i(vdd)

@@ -62,32 +62,6 @@ proc phasegen::column {waves name} {
 }
 
 
-# Linear interpolation of a waveform at one time
-proc phasegen::value_at {times values at} {
-    set count [llength $times]
-    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
-        error "time $at is outside the waveform"
-    }
-    set low 0
-    set high [expr {$count - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $at} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
-}
-
 # Crossing times in one direction inside (start, stop)
 proc phasegen::between {crossings direction start stop} {
     set found {}
@@ -234,7 +208,7 @@ proc phasegen::analyse {waves enables} {
         set opened [dict create]
         foreach name $switches {
             set g [dict get $gates $name g]
-            set closed_before [expr {[value_at $times [column $waves v(g_$name)] $edge] > $half}]
+            set closed_before [expr {[measure::sample $times [column $waves v(g_$name)] $edge] > $half}]
             set falls [between $g -1 $edge $fall]
             set rises [between $g 1 $edge $fall]
             dict set opened $name [lindex $falls 0]
@@ -259,9 +233,9 @@ proc phasegen::analyse {waves enables} {
 
             # state after the window
             set sample [expr {$edge + $settle}]
-            set enabled [expr {[value_at $enable_times [column $enables v(en_$name)] $sample] > $half}]
-            set g_state [expr {[value_at $times [column $waves v(g_$name)] $sample] > $half}]
-            set gb_state [expr {[value_at $times [column $waves v(gb_$name)] $sample] > $half}]
+            set enabled [expr {[measure::sample $enable_times [column $enables v(en_$name)] $sample] > $half}]
+            set g_state [expr {[measure::sample $times [column $waves v(g_$name)] $sample] > $half}]
+            set gb_state [expr {[measure::sample $times [column $waves v(gb_$name)] $sample] > $half}]
             if {$g_state != $enabled || $gb_state == $g_state} {
                 incr enable_errors
             }
@@ -346,12 +320,12 @@ proc phasegen::strobe {waves enables measured clk vdd} {
     set falls {}
     foreach edge $measured {
         set fall [first_after $clk -1 $edge]
-        if {[llength [between $crossings 1 $edge $fall]] || [value_at $times $values [expr {$edge + $settle}]] > $half} {
+        if {[llength [between $crossings 1 $edge $fall]] || [measure::sample $times $values [expr {$edge + $settle}]] > $half} {
             incr errors
         }
         set next [first_after $clk 1 $fall]
         set stop [expr {$next eq "" ? [lindex $times end] : $next}]
-        set enabled [expr {[value_at [column $enables time] [column $enables v(en_strobe)] [expr {$edge + $settle}]] > $half}]
+        set enabled [expr {[measure::sample [column $enables time] [column $enables v(en_strobe)] [expr {$edge + $settle}]] > $half}]
         set rises [between $crossings 1 $fall $stop]
         if {!$enabled} {
             if {[llength $rises]} {

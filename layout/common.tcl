@@ -110,6 +110,17 @@ proc tap_strip {type x1 x2 y {metal1 0}} {
     }
 }
 
+# Gate lines of the array's switches (g and gb of each function), in the schematic's order
+set switch_gates {
+    g_svcm1 gb_svcm1 g_svcm2 gb_svcm2 g_svcm3 gb_svcm3 g_svcm4 gb_svcm4
+    g_ssum1 gb_ssum1 g_ssum2 gb_ssum2 g_ssum3 gb_ssum3 g_ssum4 gb_ssum4
+    g_dout1 gb_dout1 g_dout2 gb_dout2 g_dout3 gb_dout3 g_dout4 gb_dout4
+    g_dhi1 gb_dhi1 g_dhi2 gb_dhi2 g_dhi3 gb_dhi3 g_dhi4 gb_dhi4
+    g_dcm1 gb_dcm1 g_dcm2 gb_dcm2 g_dcm3 gb_dcm3 g_dcm4 gb_dcm4
+    g_dlo1 gb_dlo1 g_dlo2 gb_dlo2 g_dlo3 gb_dlo3 g_dlo4 gb_dlo4
+    g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
+}
+
 # Ports are collected while a cell is drawn and labelled at the end in the schematic's order,
 # each exactly once
 set pins {}

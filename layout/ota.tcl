@@ -39,6 +39,19 @@ proc gate_strip {x nf l y} {
     hbar metal1 $y [expr {$x - $half}] [expr {$x + $half}] 0.23
 }
 
+# Multi-finger device whose alternate strips are joined on metal2 at y low and y high, its gates
+# strapped at pad and taken up to the bias line at bias_y; returns the strips' x
+proc cascode {model w l nf x y low high pad bias_y} {
+    device $model [list w $w l $l nf $nf guard 0] $x $y
+    set xs [strips $x $nf $l]
+    strip_vias $xs 0 $low
+    strip_vias $xs 1 $high
+    hbar metal2 $low [lindex $xs 0] [lindex $xs end]
+    hbar metal2 $high [lindex $xs 1] [lindex $xs end-1]
+    gate_strip $x $nf $l $pad
+    via1 $x $bias_y
+    return $xs
+}
 
 # Row 1: tail and sinks, L = 2 um, gates on top, sources down to vss
 set y1 6.005
@@ -77,15 +90,7 @@ set y2 18.0
 set pad2 22.275
 set vbcn_y [expr {$pad2 + 0.075}]
 foreach {name x} {m7a 62.0 m7b 82.5} {
-    device sky130_fd_pr__nfet_01v8 {w 8 l 1 nf 10 guard 0} $x $y2
-    set xs [strips $x 10 1]
-    set row2($name) $xs
-    strip_vias $xs 0 16.0
-    strip_vias $xs 1 20.0
-    hbar metal2 16.0 [lindex $xs 0] [lindex $xs end]
-    hbar metal2 20.0 [lindex $xs 1] [lindex $xs end-1]
-    gate_strip $x 10 1 $pad2
-    via1 $x $vbcn_y
+    set row2($name) [cascode sky130_fd_pr__nfet_01v8 8 1 10 $x $y2 16.0 20.0 $pad2 $vbcn_y]
 }
 hbar metal2 $vbcn_y 55.6 $width
 
@@ -130,25 +135,11 @@ foreach x {29.0 41.0} {
 # Row 4: diode cascodes on the axis, output cascodes to the east, gates on vbcp below
 set pad4 39.18
 set vbcp_y [expr {$pad4 - 0.075}]
-foreach {name x} {m4a 29.0 m4b 41.0} {
-    device sky130_fd_pr__pfet_01v8 {w 7.5 l 0.5 nf 12 guard 0} $x 43.25
-    set xs [strips $x 12 0.5]
-    strip_vias $xs 0 41.0
-    strip_vias $xs 1 44.5
-    hbar metal2 41.0 [lindex $xs 0] [lindex $xs end]
-    hbar metal2 44.5 [lindex $xs 1] [lindex $xs end-1]
-    gate_strip $x 12 0.5 $pad4
-    via1 $x $vbcp_y
+foreach x {29.0 41.0} {
+    cascode sky130_fd_pr__pfet_01v8 7.5 0.5 12 $x 43.25 41.0 44.5 $pad4 $vbcp_y
 }
-foreach {name x} {m6a 62.0 m6b 82.5} {
-    device sky130_fd_pr__pfet_01v8 {w 10 l 0.5 nf 16 guard 0} $x 44.5
-    set xs [strips $x 16 0.5]
-    strip_vias $xs 0 41.5
-    strip_vias $xs 1 46.0
-    hbar metal2 41.5 [lindex $xs 0] [lindex $xs end]
-    hbar metal2 46.0 [lindex $xs 1] [lindex $xs end-1]
-    gate_strip $x 16 0.5 $pad4
-    via1 $x $vbcp_y
+foreach x {62.0 82.5} {
+    cascode sky130_fd_pr__pfet_01v8 10 0.5 16 $x 44.5 41.5 46.0 $pad4 $vbcp_y
 }
 hbar metal2 $vbcp_y 24.4 $width
 

@@ -207,8 +207,12 @@ test transitions-ramp {a 1 ns full-swing ramp has 0.8 ns from 10 to 90 %} -body 
     lmap value [phasegen::transitions {0 1e-9 2e-9 3e-9} {0 1.8 1.8 0} 1.8] {format %.3g $value}
 } -result {8e-10 8e-10}
 
+test value-between {a sample between two points is interpolated} -body {
+    format %.3f [measure::sample {0 1e-9 2e-9} {0 1.8 0.6} 1.5e-9]
+} -result 1.200
+
 test value-outside {a sample outside the waveform fails} -body {
-    phasegen::value_at {0 1e-9} {0 1} 2e-9
+    measure::sample {0 1e-9} {0 1} 2e-9
 } -returnCodes error -match glob -result {time * is outside the waveform}
 
 # Step order

@@ -26,6 +26,8 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **CMFB gate-side PMOS switches.** Near 0.6 V the PMOS halves of the gate-side switches hardly conducted, and their channel charge did not cancel the NMOS halves' (17.8 mV at the hold at ff_hot in a test bench). They are removed.
 
+**Converter offset 3.6 times the OTA's.** "make mc" (30 samples at tt, extracted core) gives code errors that are a pure offset (the fitted gain stays within 0.1 %), with a spread of 3.05 LSB (4.8 mV) and a worst of 8 LSB, where the plan expected 2 LSB from sigma(Vos) = 1.4 mV and a converter offset of 2.2 Vos. The OTA's own spread is 1.33 mV (30 samples of the ota_offset bench, tt), on budget. The held value's offset has a spread of 2.87 mV, 2.2 Vos as planned, and the code's offset follows it at 1.66 times (correlation 0.99): each amplify phase adds the OTA's offset again, about 1.4 Vos in all referred to the input, which the plan's factor left out. Not fixed: the locked row asks for five samples within 6 LSB, which each sample meets with a probability of about 0.95 at this spread (the five seeds of CI's run pass). Halving it needs about four times the input pair and mirror area, or auto-zeroing the OTA while pair A tracks, which the plan allows; it is listed in `signoff/pending`.
+
 ## Comparator
 
 **Output glitch on decisions that stayed low.** Both internal nodes of the StrongARM latch dip to about 0.7 V together before one wins, so latch inputs that switch at vdd/2 both fired and q glitched for about 1 ns. The bench read a threshold of 199 mV from it. Inverters with a low switching point now sit in front of the NOR latch.
