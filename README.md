@@ -18,76 +18,104 @@ A frame is 50 clock periods: 30 of tracking on pair A, one hold, nine bit cycles
 
 | Cell | View | Contents |
 |---|---|---|
-| `tgate` | xschem | nfet_01v8_lvt 4/0.35 and pfet_01v8_lvt 8/0.35 transmission gate |
-| `ota` | xschem | fully differential current-mirror OTA, 72/0.5 input pair, 1:2 PMOS mirrors, NMOS and PMOS output cascodes, sinks partly steered by the CMFB |
-| `cmfb` | xschem | switched-capacitor CMFB, 100 fF sense and 66 fF refresh capacitors |
+| `tgate` | xschem, drawn in `layout/tgate.tcl` | nfet_01v8_lvt 4/0.35 and pfet_01v8_lvt 8/0.35 transmission gate |
+| `ota` | xschem, drawn in `layout/ota.tcl` | fully differential current-mirror OTA: 72/0.5 input pair, 3:4 PMOS mirrors with 40 uA branches and diode cascodes, NMOS and PMOS output cascodes, sinks partly steered by the CMFB |
+| `cmfb` | xschem, drawn in `layout/cmfb.tcl` | switched-capacitor CMFB, 100 fF sense and 66 fF refresh capacitors |
+| `mdac_array` | SPICE, drawn in `layout/mdac_array.tcl` | C1 to C4 a side, each two 125 fF cap_mim_m3_1 units in a common-centroid array with dummies, and 56 tgates beside their plates |
+| `mdac` | SPICE `spice/mdac.spice`, drawn in `layout/mdac.tcl` | the core: ota, cmfb and mdac_array; its OTA drive (drvp, drvn) and outputs are separate ports that the level above joins, so a bench can break the loop on the drawn cell |
 | `comparator` | xschem | StrongARM latch with a signal pair and a reference pair, NOR SR latch |
-| `bias` | xschem | cascode bias distribution from the 10 uA bench current, 35 uA in all |
-| `phasegen` | xschem | kit standard cells: three-step switch window whose end is an RC (res_high_po_0p35 into a cap_mim_m3_1) and an inverter, one driver pair for each switch function, strobe, CMFB phases, clk_seq |
-| `mdac` | SPICE | `spice/mdac.spice`: ota, cmfb and `mdac_array` (C1 to C4 a side, each two 125 fF cap_mim_m3_1 units, and 56 tgates) |
+| `bias` | xschem | cascode bias distribution from the 10 uA bench current |
+| `phasegen` | xschem | kit standard cells: three-step switch window whose end is clk_seq through an RC (res_high_po_0p35 into a cap_mim_m3_1) into an inv_2, one driver pair for each switch function, a strobe ended by a NOR latch at the window end after the falling edge, CMFB phases, clk_seq |
 | `areflip` | SPICE | `spice/areflip.spice`: mdac, two comparators, bias, phasegen |
 | `areflip_sequencer` | SystemVerilog | `rtl/areflip_sequencer.sv`, co-simulated in ngspice through d_cosim and Icarus |
 
-Wire loads are plain capacitors in `spice/wires.spice`, instantiated by the SPICE levels until those are drawn.
+`make layout-gds` draws the core with Magic (`layout/mdac.tcl` and the scripts it sources, devices from Magic's own sky130 generators placed by coordinates, no router) into `build/layout/`; nothing drawn is committed except the picture `doc/mdac_layout.png`. The wires of the levels above the core are still plain capacitors in `spice/wires.spice`.
+
+![MDAC core](doc/mdac_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, levels in SPICE, no layout yet). Unless the row says otherwise it comes from CI's `signoff run signoff/areflip.toml` on commit "Phase generator window end from an RC, ..." (run on a clean clone on 2026-12-22, SIGNOFF OPEN, 44 minutes on eight cores); its `spec/table.md` has every row. Nothing is extracted and there is no model yet.
+Unless a row says otherwise, a figure comes from `signoff run signoff/areflip.toml` on commit 668edbf ("Phase generator bench steps at most 0.2 ns ..."), the run that CI makes, run in place on an eight-core machine (SIGNOFF OPEN; signoff/mdac.toml SIGNOFF PASS); its `spec/table.md` has every row. In that run the MDAC core is the extracted layout (transistors and wiring capacitance from Magic), and the comparators, bias and phase generator are schematic: the View column says which. There is no model yet.
 
 | Row | Limit | Figure | Bench | View |
 |---|---|---|---|---|
-| Conversion at tt, worst code error | 3 LSB | 1 LSB (codes 32, 378, 569, 908 for 32, 377, 569, 909) | convert | schematic |
-| Conversion at every corner | 3 LSB | 3 LSB at ff_hot (34, 378, 569, 906); 1 LSB at ss_cold (32, 378, 569, 908) | convert | schematic |
-| Conversion with mismatch, five samples, offset not removed | 6 LSB | 5 LSB (sample 1: 28, 373, 565, 904) | convert | schematic |
-| Power at tt | 0.8 mW | 0.345 mW (sequencer not included) | convert | schematic |
-| Output common mode at the hold | | -23 mV tt, -28 mV ss_cold, -21 mV ff_hot | convert | schematic |
-| Residue error, ±0.8 V | 0.15 % | 0.057 % tt, 0.031 % ss_cold, 0.117 % ff_hot | residue | schematic |
-| Amplify phase margin | 60 degrees | 68.2 tt, 68.3 ss_cold, 68.8 ff_hot | loop | schematic |
-| Hold phase margin | 45 degrees | 52.1 tt, 49.6 ss_cold, 53.6 ff_hot | loop | schematic |
-| CMFB phase margin | 45 degrees | 84.8 tt, 81.8 ss_cold, 86.1 ff_hot | loop | schematic |
-| Supply rejection at 1 MHz, worst of 10 samples | 40 dB | 68.2 dB tt, 64.9 dB ss_cold, 70.0 dB ff_hot | supply | schematic |
-| Start-up common-mode error | 25 mV | 9.6 mV tt, 12.7 mV ss_cold, 5.6 mV ff_hot | startup | schematic |
-| Input-referred noise (.noise plus kT/C, an estimate) | 0.35 LSB | 0.146 tt, 0.128 ss_cold, 0.171 ff_hot | noise | schematic |
-| Capacitor averaging, shift with C2 and C4 2 % larger | 1 mV | 0.18 mV tt, 0.12 mV ss_cold, 0.08 mV ff_hot (3.9 to 4.1 mV under the planted fault no_exchange) | averaging | schematic |
-| Switch resistance, ss at 1.7 V | 2 kOhm | 1.78 kOhm at -20 C, 1.46 kOhm at 85 C | tgate | schematic |
-| OTA gain over ±0.425 V, ss at 1.7 V | 70 dB | 75.3 dB at -20 C, **68.2 dB at 85 C (missed)** | ota_gain | schematic |
-| OTA offset, seeds 1 to 5 | 3.6 mV | 2.73 mV worst | ota_offset | schematic |
+| Conversion at tt, worst code error | 3 LSB | 1 LSB (codes 32, 377, 569, 908 for 32, 377, 569, 909) | convert | extracted core |
+| Conversion at every corner | 3 LSB | 1 LSB at tt, ss_cold and ff_hot (32, 377, 569, 908 at each) | convert | extracted core |
+| Conversion with mismatch, five samples, offset not removed | 6 LSB | 3 LSB (sample 1: 30, 375, 567, 906; sample 2 the same) | convert | extracted core |
+| Power at tt | 0.8 mW | 0.356 mW (sequencer not included) | convert | extracted core |
+| Least enable margin over the frame (own row) | 1 ns | 2.73 ns tt, 5.01 ns ss_cold, 1.64 ns ff_hot | convert | extracted core |
+| Output common mode at the hold (printed) |  | -2.3 to -3.7 mV tt, -9.9 to -11.6 mV ss_cold, +8.0 to +9.6 mV ff_hot | convert | extracted core |
+| Residue error, every amplify phase of both pairs | 0.15 % | 0.054 % tt, 0.050 % ss_cold, 0.070 % ff_hot | residue | extracted core |
+| Residue error at ss, 85 C, 1.7 V (own row) | 0.15 % | 0.079 % | residue | extracted core |
+| Amplify phase margin | 60 degrees | 72.4 tt, 73.0 ss_cold, 71.9 ff_hot (the same in signoff/mdac.toml, on the drawn cell alone) | loop | extracted core |
+| Hold phase margin | 45 degrees | 57.5 tt, 56.2 ss_cold, 57.3 ff_hot | loop | extracted core |
+| CMFB phase margin | 45 degrees | 85.1 tt, 82.6 ss_cold, 85.7 ff_hot | loop | extracted core |
+| Supply rejection at 1 MHz, worst of 10 samples | 40 dB | 53.5 dB tt, 54.2 dB ss_cold, 52.5 dB ff_hot | supply | extracted core |
+| Start-up common-mode error | 25 mV | 0.08 mV tt, 5.8 mV ss_cold, 6.6 mV ff_hot (mean over the last period; the error is -5.8 mV at ss_cold and +6.6 mV at ff_hot, and passes near zero at tt) | startup | extracted core |
+| Input-referred noise (.noise plus kT/C, an estimate) | 0.35 LSB | 0.135 tt, 0.119 ss_cold, 0.158 ff_hot | noise | extracted core |
+| Summing node to output coupling, worst side and pair (own row) | 0.05 fF | 0.0176 fF | coupling | extracted netlist |
+| Capacitor averaging, shift with C2 and C4 2 % larger (own row) | 1 mV | 0.072 mV tt, 0.110 mV ss_cold, 0.134 mV ff_hot | averaging | schematic MDAC parts |
+| Switch resistance, ss at 1.7 V (own row) | 2 kOhm | 1.78 kOhm at -20 C, 1.46 kOhm at 85 C | tgate | schematic |
+| OTA gain over ±0.428 V, ss at 1.7 V (own row) | 70.6 dB | 77.2 dB at -20 C, 71.2 dB at 85 C | ota_gain | schematic |
+| OTA offset, seeds 1 to 5 (own row) | 3.6 mV | 1.77 mV worst | ota_offset | schematic |
 | Comparator threshold, mean ± 3 sigma of 10 samples | 140 to 260 mV | 175 to 252 mV tt, 179 to 256 mV ss_cold, 172 to 251 mV ff_hot | comparator | schematic |
 | Comparator decision at 1 mV | 20 ns | 1.66 ns tt, 3.32 ns ss_cold, 1.20 ns ff_hot | comparator | schematic |
-| Phase generator order, reclosures, enables | 0 | 0 at every corner, enables 0.1 and 3 ns after clk_seq | phasegen | schematic |
-| Phase generator window end | 4 to 6 ns | 4.7 to 4.8 ns ff_hot, **6.2 to 6.3 ns tt, 9.3 to 9.4 ns ss_cold (missed)** | phasegen | schematic |
+| Phase generator order, reclosures, enables (own rows) | 0 | 0 at every corner, enables 0.1 and 3 ns after clk_seq | phasegen | schematic |
+| Phase generator enable margin, enables 3 ns after clk_seq (own row) | 1 ns | 3.22 ns tt, 5.55 ns ss_cold, 1.81 ns ff_hot | phasegen | schematic |
+| Phase generator window end (own row) | 12 ns | 8.17 ns tt, 11.18 ns ss_cold, 6.42 ns ff_hot | phasegen | schematic |
+| Strobe end before the next edge, fall time (own rows) | 30 ns, 0.5 ns | 40.3 and 0.21 ns tt, 35.6 and 0.25 ns ss_cold, 42.7 and 0.19 ns ff_hot | phasegen | schematic |
+| Strobe width, three times the decision time (own rows) | 5, 10, 3.6 ns | 8.85 ns tt, 13.04 ns ss_cold, 6.68 ns ff_hot | phasegen | schematic |
 
-The planted fault cmfb_references_crossed moves the start-up error to 850 to 949 mV, and no_exchange the averaging shift to 3.9 to 4.1 mV, so both fail their rows as they must.
+The planted faults: cmfb_references_crossed (the CMFB's vcm and vbcm inputs crossed, in the core's netlist and in its layout script) moves the start-up error to 850 to 949 mV; no_exchange (the sequencer keeps C1 in feedback in both phases) moves the averaging shift to 3.9 to 4.0 mV; c2_unit_on_c1 (one C2 unit strapped to C1's bottom plate in the layout script) fails LVS of signoff/mdac.toml. Each fails its row, as it must.
 
-Rows that are not met, and the parts not built yet (layout, model, agreement bench, logic bench and flow, datasheet), are listed in `signoff/pending`.
+### Corners and mismatch
+
+`make corners` (results/corners.txt) converts the four inputs at tt, ss_cold and ff_hot; `make mc` (results/mc.txt) converts them at tt in 30 mismatch samples. Both on the extracted core, with every line they printed.
+
+| Run | Worst code error | Codes for 32, 377, 569, 909 | Enable margin |
+|---|---|---|---|
+| make corners, tt | 1 LSB | 32, 377, 569, 908 | 2.73 to 2.86 ns |
+| make corners, ss_cold | 1 LSB | 32, 377, 569, 908 | 5.01 to 5.15 ns |
+| make corners, ff_hot | 1 LSB | 32, 377, 569, 908 | 1.64 to 1.73 ns |
+| make crossings, ff at -20 C, 1.9 V | 1 LSB | 32, 377, 569, 908 | 1.35 to 1.39 ns |
+
+In the 30 mismatch samples of `make mc` the worst code error is 8 LSB (sample 27: 24, 370, 562, 901), and 5 of the 120 conversions (samples 26 and 27) are beyond the 6 LSB that `conversion_mismatch` allows its five samples. Every sample's errors are an offset: its fitted gain is within 0.1 % of 1, and the offset has a mean of +0.05 LSB and a spread (standard deviation) of 3.05 LSB, from -7.7 to +5.3 LSB. That is 1.5 times what the plan's offset budget gave; why, and what would halve it, is finding 19 of the Design review (`doc/design_review.rst`), and the spread is listed in `signoff/pending`.
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the ranges that CI does not run, and the four conversions at the fastest of them; it writes `results/crossings.txt`. What each crossing showed is in the Design review, section Crossings. Two rows miss there and are listed in `signoff/pending`: the OTA gain at ss, 85 C, 1.7 V with the low resistor corner (69.1 dB against 70.6; the residue there is 0.102 % against 0.15 %), and the strobe at ss, -20 C, 1.7 V with the low passive corner (2.6 times the comparator's decision time against 3).
+
+Rows that are not met, and the parts not built yet (model, agreement bench, logic bench and flow, datasheet), are listed in `signoff/pending`, which CI prints.
 
 ## Running
 
 ```
 make sim CORNER=tt     # converts -0.75, -0.21, +0.09 and +0.62 V at one corner and prints each code
 make check             # builds everything, runs signoff on each configuration in signoff/, then the tests
+make layout            # draws the core, signs it off (signoff/mdac.toml), then residue, loop and supply on it
+make corners           # the four inputs at every corner       -> results/corners.txt
+make mc                # the four inputs in SAMPLES=30 samples  -> results/mc.txt
+make crossings         # the crossings of the ranges            -> results/crossings.txt
 ```
 
-`make corners` and `make mc` (SAMPLES=30 unless given) repeat the conversion at every corner and with mismatch, and write what they print to `results/corners.txt` and `results/mc.txt`. Neither has been run yet, so there are no results files; CI's `signoff run` converts the four inputs at the three corners and in five mismatch samples. An unknown corner stops with a message (`make sim CORNER=nokit`).
+An unknown corner stops with a message (`make sim CORNER=nokit`).
 
-The tools are those of the machine's image: ngspice 45 (with d_cosim and KLU), xschem 3.4, Icarus Verilog 13, Tcl 8.6 with tcltest, GNU make, and the sky130A kit under `$PDK_ROOT`. Sign-off is the `signoff` command; its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs and runs `make check`.
+The tools are those of the machine's image: ngspice 45 (with d_cosim and KLU), xschem 3.4, Magic, netgen, KLayout, Icarus Verilog 13, Tcl 8.6 with tcltest, GNU make, and the sky130A kit under `$PDK_ROOT`. Sign-off needs the `signoff` command: it runs DRC, LVS and extraction of the drawn core and every bench, and judges the rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages it needs and runs `make check`.
 
 ## CPU time
 
-Time of the runs of each bench in CI's `signoff run` above, read from the run folders (the deck written to the end of its log), with eight runs sharing the eight cores. Runs that share the cores take up to twice as long as a run alone. The conversion runs set the bench's `minutes` (35).
+Time of the runs of each bench in the `signoff run` above, read from the run folders (from the deck's writing to the end of its log), with eight runs sharing the eight cores.
 
-| Bench | One run at ss_cold | Runs in CI | All its runs |
+| Bench | One run | Runs | All its runs |
 |---|---|---|---|
-| convert | 6.9 min (6.3 to 7.4 min at tt and ss_cold) | 32 (4 inputs at 3 corners, 4 inputs in 5 samples) | 249 min |
-| averaging | 5.2 min | 3, and 3 more for its planted fault | 15.5 min, and 15 min under the fault |
-| residue | 2.6 min | 3 | 7.6 min |
-| startup | 2.4 min | 3, and 3 more for its planted fault | 7.4 min, and 6 min under the fault |
-| comparator | 43 s | 33 | 23 min |
-| phasegen | 64 s for each enable delay | 6 | 6.2 min |
-| loop | 10 s | 3 | 26 s |
-| ota_offset | 5 s a sample (tt) | 5 | 27 s |
-| noise | 3 s | 3 | 9 s |
-| supply | 1 s a sample | 30 | 48 s |
-| ota_gain, tgate | under 1 s | 2 each | |
+| convert | 123 to 181 s (tt 131 to 173 s) | 32 (4 inputs at 3 corners, 4 inputs in 5 samples) | 83 min |
+| comparator | 18 to 33 s | 33 | 13.5 min |
+| residue | 102 to 133 s | 4 (3 corners and ss at 85 C) | 7.8 min |
+| phasegen | 48 to 67 s | 6 | 6.1 min |
+| averaging | 65 to 87 s | 3, and 3 more for its planted fault | 3.9 min, and 3.5 min under the fault |
+| startup | 61 to 75 s | 3, and 3 more for its planted fault | 3.5 min, and 3.5 min under the fault |
+| supply | 1 to 2 s | 30 | 39 s |
+| loop | 4 to 6 s | 3, and 3 in signoff/mdac.toml | 14 s and 19 s |
+| ota_offset, noise, ota_gain, tgate | under 5 s | 12 | 22 s |
 
-About 5.6 run-hours in all: 44 minutes of CI on eight cores, of which the conversion runs took about 33. On a machine of two cores the same set would take about two hours, which is the limit CI allows; the conversion runs are most of it.
+About 2.1 run-hours in all. The spec check of `signoff run signoff/areflip.toml` took 922 s (15.4 minutes) and its two planted faults 84 s; signoff/mdac.toml (DRC, LVS, extraction, loop and its layout fault) about 45 s. On a machine of two cores the same runs would take a little over an hour. A convert run alone at tt takes 139 s (ngspice on its own, the same deck), over the plan's budget of 100 s; sharing the cores added little on this machine. The truncation tolerance that made the schematic run fit (`xtrtol=4`) is in the deck; a coarser one stepped over the comparators' reset and gave wrong codes (Design failures, "Conversion runs held back by XSPICE").
