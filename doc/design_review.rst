@@ -80,7 +80,9 @@ output is in ``results/``, on the same circuit.
      - misses the CI aim
      - One input a run, one frame after start-up, CPU budgets a run, and no planted fault on
        the conversion rows.
-     - The README's CPU table, from CI's run: 32 convert runs of 123 to 181 s each with eight sharing the cores, 83 of the 2.1 run-hours. See findings 12 and 17.
+     - The README's CPU table, from CI's run of commit f7c60ba: 32 convert runs of 94 to
+       126 s each with eight sharing the cores, 58 minutes of the 1.6 run-hours; CI took
+       12.5 minutes. See findings 12 and 17.
    * - 7
      - Four frames in 20 us put the first conversion 2 us after the supply ramp, while start-up
        only promises the output common mode 3 us after it.
@@ -157,12 +159,12 @@ output is in ``results/``, on the same circuit.
      - A convert run within 100 s at tt alone with its codes unchanged; CI within 60 minutes.
      - Profiled with ngspice's ``rusage``: XSPICE forces the truncation-error tolerance to 1.
        ``option xtrtol=4`` (the codes unchanged, the held input within 2 uV) and a release
-       0.3 us after the supply ramp brought the schematic run to about 75 s, but the extracted
-       core doubles the cost of each Newton iteration and a convert run now takes 139 s
-       at tt alone: the 100 s budget is missed (Design failures, "Conversion runs held back by XSPICE";
-       ``xtrtol=7`` was fast enough but stepped over the comparators' reset and gave wrong
-       codes). The sign-off run: its spec check took 15.4 minutes on eight cores and its
-       planted faults 1.4 minutes, about 2.1 run-hours in all.
+       0.3 us after the supply ramp brought the schematic run to about 75 s; the extracted core
+       doubles the cost of each Newton iteration, and a convert run now takes 94 s at tt alone
+       on the idle machine (two runs), within the 100 s, but with little to spare (Design
+       failures, "Conversion runs held back by XSPICE"; ``xtrtol=7`` was faster but stepped over
+       the comparators' reset and gave wrong codes). CI's run of commit f7c60ba took 12.5
+       minutes on eight cores.
    * - 13
      - The 3 ns clock-to-output stays fixed while the window shrinks with the cells, so the least
        enable margin is at ff, -20 C, 1.9 V, not at ff_hot.
@@ -207,7 +209,9 @@ output is in ``results/``, on the same circuit.
      - misses the CI aim
      - Budget on the shared time: a convert run within 100 s alone (about 4 minutes shared), CI
        within 60 minutes.
-     - The README's CPU table, from CI's run: convert runs of 123 to 181 s with eight sharing the cores, within the 4 minutes shared that the plan allows, while a run alone takes 139 s, over the 100 s; the whole sign-off well within 60 minutes.
+     - The README's CPU table, from CI's run of commit f7c60ba: convert runs of 94 to 126 s
+       with eight sharing the cores, within the 4 minutes shared that the plan allows, and 94 s
+       alone; CI took 12.5 minutes on eight cores, about 1.6 run-hours.
    * - 18
      - A slip that left C1 as the feedback capacitor in both a1 and a2 would pass every row: the
        drawn capacitors are equal, so both residues are 2V - D Vref, and the model's INL uses its

@@ -104,18 +104,18 @@ The tools are those of the machine's image: ngspice 45 (with d_cosim and KLU), x
 
 ## CPU time
 
-Time of the runs of each bench in the `signoff run` above, read from the run folders (from the deck's writing to the end of its log), with eight runs sharing the eight cores.
+Time of the runs of each bench in CI's run of commit f7c60ba (`.ci/run` on a clean clone with an empty HOME, SIGNOFF OPEN for areflip and SIGNOFF PASS for mdac, 12 minutes 33 seconds on eight cores, 92.5 minutes of user CPU), read from its run folders (from the deck's writing to the end of its log), with eight runs sharing the eight cores. Its figures are those of the Results table, value for value.
 
 | Bench | One run | Runs | All its runs |
 |---|---|---|---|
-| convert | 123 to 181 s (tt 131 to 173 s) | 32 (4 inputs at 3 corners, 4 inputs in 5 samples) | 83 min |
-| comparator | 18 to 33 s | 33 | 13.5 min |
-| residue | 102 to 133 s | 4 (3 corners and ss at 85 C) | 7.8 min |
-| phasegen | 48 to 67 s | 6 | 6.1 min |
-| averaging | 65 to 87 s | 3, and 3 more for its planted fault | 3.9 min, and 3.5 min under the fault |
-| startup | 61 to 75 s | 3, and 3 more for its planted fault | 3.5 min, and 3.5 min under the fault |
-| supply | 1 to 2 s | 30 | 39 s |
-| loop | 4 to 6 s | 3, and 3 in signoff/mdac.toml | 14 s and 19 s |
-| ota_offset, noise, ota_gain, tgate | under 5 s | 12 | 22 s |
+| convert | 94 to 126 s (tt 94 to 126 s) | 32 (4 inputs at 3 corners, 4 inputs in 5 samples) | 58 min |
+| comparator | 17 to 21 s | 33 | 10.2 min |
+| residue | 86 to 109 s | 4 (3 corners and ss at 85 C) | 6.5 min |
+| phasegen | 35 to 41 s | 6 | 3.8 min |
+| averaging | 48 to 61 s | 3, and 3 more for its planted fault | 2.7 min, and 3.3 min under the fault |
+| startup | 67 to 75 s | 3, and 3 more for its planted fault | 3.5 min, and 2.8 min under the fault |
+| supply | 1 to 2 s | 30 | 35 s |
+| loop | 4 to 5 s | 3, and 3 in signoff/mdac.toml | 13 s and 12 s |
+| ota_offset, noise, ota_gain, tgate | under 3 s | 12 | 17 s |
 
-About 2.1 run-hours in all. The spec check of `signoff run signoff/areflip.toml` took 922 s (15.4 minutes) and its two planted faults 84 s; signoff/mdac.toml (DRC, LVS, extraction, loop and its layout fault) about 45 s. On a machine of two cores the same runs would take a little over an hour. A convert run alone at tt takes 139 s (ngspice on its own, the same deck), over the plan's budget of 100 s; sharing the cores added little on this machine. The truncation tolerance that made the schematic run fit (`xtrtol=4`) is in the deck; a coarser one stepped over the comparators' reset and gave wrong codes (Design failures, "Conversion runs held back by XSPICE").
+The spec check of signoff/areflip.toml took 668 s and its two planted faults 68 s; signoff/mdac.toml (DRC, LVS, extraction, loop and its layout fault) about 30 s. About 1.6 run-hours in all, so a machine of two cores would need about 50 minutes (an estimate; not run). A convert run alone at tt takes 94 s (93.6 and 93.8 s in two runs of the +0.62 V deck on the idle machine), within the plan's 100 s; one earlier run of the same deck took 139 s while the machine was not idle, so these times move with the machine's load. The truncation tolerance that made the run fit (`xtrtol=4`) is in the deck; a coarser one stepped over the comparators' reset and gave wrong codes (Design failures, "Conversion runs held back by XSPICE").

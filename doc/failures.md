@@ -80,7 +80,7 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Convert runs of an hour and more.** Floating nodes (held capacitor plates, open switches) made ngspice take about twelve Newton iterations a time point. `rshunt=1e12` (a 1 TOhm path from every node, 3 uV of droop on a 250 fF plate over 1 us) brought that to about four, and KLU halved the matrix time.
 
-**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage, schematic). `option xtrtol=4` brought it to about 75 s with the same codes and the held input within 2 uV. The extracted core then doubled the cost of each Newton iteration (1.7 ms against 0.8 ms: its transistors come out finger by finger, with about 1,300 wiring capacitors). At `xtrtol=7` a conversion took 90 s, but the steps grew to 0.9 ns across the comparators' reset in mid-period and their output latches came out wrong: -0.75 V at ff_hot gave 256 at 7 and 32 at 4 and at 1, and a mismatch run at 7 (before the strobe latch) had six conversions of 120 off by up to 96 LSB. The deck stays at 4. With the sequencer released 0.3 us after the supply ramp instead of 1 us and the code read as valid rises, a conversion at +0.62 V takes 139 s at tt alone on the extracted core (ngspice on its own, the deck of commit 668edbf), over the 100 s budget. `option bypass=1` saved another 10 % but moved the held input by 0.6 mV, and was left out.
+**Conversion runs held back by XSPICE.** ngspice cuts the truncation-error tolerance from 7 to 1 wherever a circuit holds XSPICE devices, which every deck with the co-simulated sequencer does. A conversion at tt took 131 s of analysis for 18,742 accepted and 5,105 rejected time points (ngspice rusage, schematic). `option xtrtol=4` brought it to about 75 s with the same codes and the held input within 2 uV. The extracted core then doubled the cost of each Newton iteration (1.7 ms against 0.8 ms: its transistors come out finger by finger, with about 1,300 wiring capacitors). At `xtrtol=7` a conversion ran faster, but the steps grew to 0.9 ns across the comparators' reset in mid-period and their output latches came out wrong: -0.75 V at ff_hot gave 256 at 7 and 32 at 4 and at 1, and a mismatch run at 7 (before the strobe latch) had six conversions of 120 off by up to 96 LSB. The deck stays at 4. With the sequencer released 0.3 us after the supply ramp instead of 1 us and the code read as valid rises, a conversion at +0.62 V takes 94 s at tt alone on the extracted core (ngspice on its own on the idle machine, the deck of commit 668edbf), just within the 100 s budget. `option bypass=1` saved another 10 % but moved the held input by 0.6 mV, and was left out.
 
 ## Layout
 
