@@ -290,8 +290,6 @@ proc phasegen::analyse {waves enables} {
     return [dict merge $figures [strobe $waves $enables $measured $clk $vdd] [cmfb $waves $measured $clk $vdd]]
 }
 
-# One strobe pulse from each falling clk edge whose enable is set, none otherwise, and the strobe
-# low through the high clk phase. The lead is the time from its end to the next rising edge.
 # Fall time (90 % to 10 % of vdd) of the falling edge that crosses mid-rail at a time
 proc phasegen::fall_time {times values at vdd} {
     set start ""
@@ -308,6 +306,9 @@ proc phasegen::fall_time {times values at vdd} {
     return [expr {$stop - $start}]
 }
 
+# One strobe pulse from each falling clk edge whose enable is set, none otherwise, and the strobe
+# low through the high clk phase. strobe_lead_ns is the least time from a strobe's end to the next
+# rising edge, and strobe_fall_ns the slowest fall.
 proc phasegen::strobe {waves enables measured clk vdd} {
     variable settle
     set times [column $waves time]

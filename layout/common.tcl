@@ -121,9 +121,8 @@ set switch_gates {
     g_din1 gb_din1 g_din2 gb_din2 g_rout gb_rout g_rsum gb_rsum
 }
 
-# Ports are collected while a cell is drawn and labelled at the end in the schematic's order,
-# each exactly once
-set pins {}
+# Ports are collected in pins while a cell is drawn and labelled at the end in the schematic's
+# order, each exactly once
 proc pin_later {name layer x1 y1 x2 y2} {
     global pins
     lappend pins [list $name $layer $x1 $y1 $x2 $y2]

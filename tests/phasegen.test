@@ -35,8 +35,9 @@ proc sample {points at} {
 
 # Changes replace the gate events of one switch in one period, keyed by "switch period". The strobe
 # rises 0.5 ns after each falling clk edge of an enabled period, or of every period with stray set,
-# and falls after that edge by the entry of strobe_end that the period picks in turn.
-proc synthetic {folder {changes {}} {strobe_end 8e-9} {stray 0}} {
+# and falls after that edge by the entry of strobe_end that the period picks in turn, over the entry
+# of strobe_ramp picked the same way.
+proc synthetic {folder {changes {}} {strobe_end 8e-9} {stray 0} {strobe_ramp 0.1e-9}} {
     set vdd 1.8
     set switches [concat {*}$phasegen::steps]
     set opening {0.3e-9 0.7e-9 1.1e-9}
@@ -58,7 +59,9 @@ proc synthetic {folder {changes {}} {strobe_end 8e-9} {stray 0}} {
         lappend enable_strobe [list [expr {$edge + 2e-9}] [expr {$on * $vdd}]]
         if {$on || $stray} {
             set end [lindex $strobe_end [expr {$period % [llength $strobe_end]}]]
-            lappend strobe [list [expr {$fall + 0.5e-9}] $vdd] [list [expr {$fall + $end}] 0]
+            set ramp [lindex $strobe_ramp [expr {$period % [llength $strobe_ramp]}]]
+            lappend strobe [list [expr {$fall + 0.5e-9}] 0] [list [expr {$fall + 0.6e-9}] $vdd] \
+                [list [expr {$fall + $end}] $vdd] [list [expr {$fall + $end + $ramp}] 0]
         }
     }
     set step 0
@@ -95,7 +98,7 @@ proc synthetic {folder {changes {}} {strobe_end 8e-9} {stray 0}} {
     }
     dict set signals v(clk) [ramp_signal $clk]
     dict set signals v(clk_seq) [ramp_signal $sequencer]
-    dict set signals v(strobe) [ramp_signal $strobe]
+    dict set signals v(strobe) $strobe
     dict set signals v(en_strobe) [ramp_signal $enable_strobe]
     set p1 [ramp_signal $p1]
     set p2 [ramp_signal $p2]
@@ -146,9 +149,9 @@ proc synthetic {folder {changes {}} {strobe_end 8e-9} {stray 0}} {
     }
 }
 
-proc run_synthetic {{changes {}} {strobe_end 8e-9} {stray 0}} {
+proc run_synthetic {{changes {}} {strobe_end 8e-9} {stray 0} {strobe_ramp 0.1e-9}} {
     set folder [makeDirectory synthetic]
-    synthetic $folder $changes $strobe_end $stray
+    synthetic $folder $changes $strobe_end $stray $strobe_ramp
     set figures [phasegen::analyse [phasegen::waves [file join $folder gates.txt]] [phasegen::waves [file join $folder enables.txt]]]
     removeDirectory synthetic
     return $figures
@@ -298,15 +301,15 @@ test analyse-missed {a closed gate that never opens is counted} -body {
     rounded $figures {missed_openings enable_errors}
 } -result {1 1}
 
-test analyse-strobe-late {a strobe held to the next rising edge has a negative lead} -body {
+test analyse-strobe-late {a strobe held past the next rising edge ends a negative time before it} -body {
     rounded [run_synthetic {} 50.3e-9] {strobe_errors strobe_width_ns strobe_lead_ns}
 } -result {0 49.8 -0.3}
 
-test analyse-strobe-short {a shorter strobe gives its width and a longer lead} -body {
+test analyse-strobe-short {a shorter strobe gives its width and ends longer before the next edge} -body {
     rounded [run_synthetic {} 3e-9] {strobe_errors strobe_width_ns strobe_lead_ns}
 } -result {0 2.5 47}
 
-test analyse-strobe-orders {the shortest strobe and the least lead win in either order of the periods} -body {
+test analyse-strobe-orders {the shortest strobe and the least time to the next edge win in either order of the periods} -body {
     list [rounded [run_synthetic {} {8e-9 3e-9}] {strobe_width_ns strobe_lead_ns}] \
         [rounded [run_synthetic {} {3e-9 8e-9}] {strobe_width_ns strobe_lead_ns}]
 } -result {{2.5 42} {2.5 42}}
@@ -314,6 +317,11 @@ test analyse-strobe-orders {the shortest strobe and the least lead win in either
 test strobe-fall {the strobe's 0.1 ns ramp falls from 90 % to 10 % in 0.08 ns} -body {
     rounded [run_synthetic {} 3e-9] {strobe_fall_ns}
 } -result 0.08
+
+test strobe-fall-orders {the slowest strobe fall wins in either order of the periods} -body {
+    list [rounded [run_synthetic {} 8e-9 0 {1e-9 0.1e-9}] {strobe_fall_ns strobe_width_ns}] \
+        [rounded [run_synthetic {} 8e-9 0 {0.1e-9 1e-9}] {strobe_fall_ns strobe_width_ns}]
+} -result {{0.8 7.5} {0.8 7.5}}
 
 test fall-time {fall times of a 1 ns and a 0.2 ns edge, each found around its own mid-rail crossing} -body {
     set times {0 1e-9 2e-9 3e-9 4e-9 4.2e-9}

@@ -58,9 +58,9 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Comparators reset at the sampling edge.** The strobe, NOR(ck, strobe_off), fell at the rising clock edge, so the StrongARM latches reset just as step 1 opened the sampling switches. Their reset kickback depends on the decision they hold and moved the output by 1 to 3 mV between 0.2 and 0.5 ns after the edge, which the sampling capacitor kept: pair B's first amplification at +0.62 V was 0.99 mV off at tt, and the new residue bench read 0.16 % on pair B. The strobe is now a nor3 of ck, strobe_off and endb, so it ends at the window end after the falling edge and the latches reset 35 ns or more before the next sampling edge. The same conversion then amplifies every cycle within 0.22 mV of its ideal.
 
-**Comparators losing their decision at a slow reset.** With the strobe ended straight from endb, which comes off the window-end ramp, the strobe fell over about 1 ns. During that fall the comparator that had decided against its threshold set its output latch as well, so both hi and lo read 1 and the digit came out 0 instead of +1 or -1: +0.62 V at tt gave 767 for 909 (extracted core, truncation tolerance 4). Neither the phasegen bench (strobe width and lead only) nor the comparator bench (its strobe comes from a buf_2) saw it, and an edge at the rising clock edge, which is sharp, never showed it. A NOR latch of two nor2_1, set by endb and cleared by ck, now turns the ramp into one fast edge, the strobe falls in 0.27 to 0.36 ns (phasegen bench), and a row bounds the fall at 0.5 ns. The same conversion then gives 908.
+**Comparators losing their decision at a slow reset.** With the strobe ended straight from endb, which comes off the window-end ramp, the strobe fell over about 1 ns. During that fall the comparator that had decided against its threshold set its output latch as well, so both hi and lo read 1 and the digit came out 0 instead of +1 or -1: +0.62 V at tt gave 767 for 909 (extracted core, truncation tolerance 4). Neither the phasegen bench (which read only the strobe's width and its end before the next edge) nor the comparator bench (its strobe comes from a buf_2) saw it, and an edge at the rising clock edge, which is sharp, never showed it. A NOR latch of two nor2_1, set by endb and cleared by ck, now turns the ramp into one fast edge, the strobe falls in 0.19 to 0.25 ns at the three corners (phasegen bench, steps of at most 0.2 ns), and a row bounds the fall at 0.5 ns. The same conversion then gives 908.
 
-**Strobe and decision time follow different corners.** The strobe is timed by the RC, the comparator's decision by the transistors. At the crossing ss_cold_rc_low (slow transistors, low resistance and capacitance) the strobe lasts 8.5 ns against a decision time of 3.3 ns at 1 mV, 2.6 times rather than the three times the strobe rows ask at the corners. A longer strobe from a second resistor cost 3.5 ns of lead at ss_cold and was left out. It is recorded, not fixed.
+**Strobe and decision time follow different corners.** The strobe is timed by the RC, the comparator's decision by the transistors. At the crossing ss_cold_rc_low (slow transistors, low resistance and capacitance) the strobe lasts 8.5 ns against a decision time of 3.3 ns at 1 mV, 2.57 times rather than the three times the strobe rows ask at the corners. A longer strobe from a second resistor ended it 3.5 ns closer to the next sampling edge at ss_cold and was left out. It is recorded, not fixed.
 
 **Bench flip-flops 1 ns late.** XSPICE d_dff models default to 1 ns output delays, so the bench's enables arrived 1 ns later than `enable_delay` said and gates reclosed after the window. The model sets its delays to 1 ps.
 
