@@ -14,7 +14,7 @@ comma   := ,
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE     := build/mdac/mdac.spice
 
-.PHONY: all netlists rtl layout layout-gds known-corner sim corners mc crossings check test clean
+.PHONY: all netlists rtl layout layout-gds known-corner sim corners mc crossings model logic datasheet check test clean
 
 all: netlists rtl layout-gds
 
@@ -92,6 +92,21 @@ crossings: all
 	signoff sim crossings/crossings.toml convert --corner ff_cold --samples 0 --at $(INPUTS) -j $(JOBS) \
 	  --out build/crossings/convert || status=1; \
 	exit $$status; } 2>&1 | tee results/crossings.txt
+
+# Model parameters from block runs on the extracted core at one corner, then the histogram test
+model: known-corner all
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+
+# The sequencer: its testbench around the model, the reset test and the stock OpenROAD flow
+logic: rtl
+	tclsh benches/logic.tcl
+	tclsh flow/flow.tcl
+
+# The datasheet from the last sign-off run in build/signoff
+RUN_NAME ?= sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+datasheet:
+	tclsh doc/datasheet.tcl build/signoff "$(RUN_NAME)"
 
 test:
 	tclsh tests/all.tcl

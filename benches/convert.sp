@@ -4,7 +4,13 @@ Areflip conversion of one DC input, transistors and co-simulated sequencer
 .include spice/mdac.spice
 .include spice/wires.spice
 
-.param vin=0.09 release=0.8u logic_delay=3n
+.param vin=0.09 release=0.8u
+
+* The sequencer's clock-to-output from its routed netlist (tclsh flow/flow.tcl, en_ outputs, 5 %
+* derate): 2.15 ns at the slow Liberty corner (1.60 V, 100 C), taken at 1.7 V; 1.10 ns at
+* typical; 0.72 ns at fast (1.95 V, -40 C), held at 1.05 ns at 1.9 V because d_cosim's own 1 ns
+* cannot be shortened. A later enable only narrows the margin before the window ends.
+.param logic_delay={vdd < 1.75 ? 2.15n : vdd > 1.85 ? 1.05n : 1.10n}
 
 * supply, ramped over 0.5 us, and bench references through 50 ohm
 vsupply supply 0 pwl(0 0 0.5u {vdd})
@@ -89,6 +95,9 @@ wrdata enables.txt v(clk) v(en_svcm1) v(en_svcm2) v(en_svcm3) v(en_svcm4) v(en_s
 + v(xdut.gb_dhi2) v(xdut.gb_dhi3) v(xdut.gb_dhi4) v(xdut.gb_dcm1) v(xdut.gb_dcm2) v(xdut.gb_dcm3)
 + v(xdut.gb_dcm4) v(xdut.gb_dlo1) v(xdut.gb_dlo2) v(xdut.gb_dlo3) v(xdut.gb_dlo4) v(xdut.gb_din1)
 + v(xdut.gb_din2) v(xdut.gb_rout) v(xdut.gb_rsum)
+* the differential output over the frame, for the datasheet's residue plot
+wrdata residue.txt v(xdut.outp) v(xdut.outn)
+
 meas tran tvalid when v(valid)=0.5 rise=1
 let frame_start = tvalid - 4.9u
 let hold_end = tvalid - 1.8u - 10n

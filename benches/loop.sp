@@ -6,10 +6,14 @@ MDAC loop gains in amplify and hold, and the CMFB loop
 * mode path through C1 and the input pair, which the tail's output resistance makes positive and
 * above unity at DC, so a common-mode break anywhere else reads a loop that is not the real one.
 
+.include build/xschem/bias.spice
+.include build/xschem/comparator.spice
+.include spice/mdac.spice
 .include benches/mdac_static.spice
 
 * 1 in hold, 0 in amplify
 vhold hold 0 0
+vwindow window 0 0
 
 .control
 set num_threads=1

@@ -4,9 +4,13 @@ Input-referred noise estimate, amplify configuration
 * post script adds the kT/C noise of the sampling capacitors and refers everything to the input.
 * A lone unit capacitor gives the corner's unit capacitance, and a B-source the temperature.
 
+.include build/xschem/bias.spice
+.include build/xschem/comparator.spice
+.include spice/mdac.spice
 .include benches/mdac_static.spice
 
 vhold hold 0 0
+vwindow window 0 0
 rinp vinp vcm 1k
 rinn vinn vcm 1k
 

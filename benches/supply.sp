@@ -3,9 +3,13 @@ Rejection of supply ripple at the differential output, hold configuration
 * The ripple reaches the differential output only through mismatch, so the row runs
 * mismatch samples. Switches and CMFB phases are static, as in the loop bench.
 
+.include build/xschem/bias.spice
+.include build/xschem/comparator.spice
+.include spice/mdac.spice
 .include benches/mdac_static.spice
 
-vhold hold 0 {vdd}
+vhold hold 0 1
+vwindow window 0 0
 rinp vinp vcm 1k
 rinn vinn vcm 1k
 

@@ -29,9 +29,9 @@ A frame is 50 clock periods: 30 of tracking on pair A, one hold, nine bit cycles
 | `areflip` | SPICE | `spice/areflip.spice`: mdac, two comparators, bias, phasegen |
 | `areflip_sequencer` | SystemVerilog | `rtl/areflip_sequencer.sv`, co-simulated in ngspice through d_cosim and Icarus |
 
-`make layout-gds` draws the core with Magic (`layout/mdac.tcl` and the scripts it sources, devices from Magic's own sky130 generators placed by coordinates, no router) into `build/layout/`; nothing drawn is committed except the picture `doc/mdac_layout.png`. The wires of the levels above the core are still plain capacitors in `spice/wires.spice`.
+`make layout-gds` draws the core with Magic (`layout/mdac.tcl` and the scripts it sources, devices from Magic's own sky130 generators placed by coordinates, no router) into `build/layout/`; nothing drawn is committed except the picture `doc/datasheet_layout.png`, which `make datasheet` renders from the GDS with KLayout. The wires of the levels above the core are still plain capacitors in `spice/wires.spice`.
 
-![MDAC core](doc/mdac_layout.png)
+![MDAC core](doc/datasheet_layout.png)
 
 ## Results
 

@@ -112,3 +112,29 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Long joins inside the switch.** Long parallel metal2 joins of the two switch terminals gave 2.5 fF from a to b. Short joins give 1.63 fF; the rest comes from the generator's source and drain strips.
 
+
+## Model, logic and flow
+
+**Model runs too slow for the histogram test.** The first model solved the summing node's charge by bisection through the OTA's transfer table and called small functions for every plate at every edge; a conversion took 19 ms in Icarus, so the ramp of 33,792 conversions would have taken 11 minutes. The transfer is piecewise linear, so the charge equation is now solved in closed form on the segment that holds its own answer, and the plate levels are set once when the enables are applied; a conversion takes 1.7 ms.
+
+**Every enable read as unknown.** Icarus 13's `$isunknown` returns 1 for a concatenation even when every bit is known, so the model counted a switch conflict in every period and the sequencer's bench counted 255,613 failures on the clean sequencer. The model tests the reduction XOR of the enables against x instead, and the bench passes the bits through a function argument, where `$isunknown` is correct.
+
+**`case` on a string.** Icarus 13 compares a string variable against a string literal in a `case` item with a width error at run time, so the model's parameter reader failed on its first line. The reader uses an `if` chain.
+
+**A skipped SDC line went unnoticed.** A `set_input_delay` naming a missing clock only raised warning STA-0138, and the flow and the timing run gave the same slacks as before. The timing run now fails on any warning, and rst_n has a nominal input delay beside its false path so that `check_setup` stays clean.
+
+**Setup margin on the enable outputs.** With `SETUP_SLACK_MARGIN = 0.2` the routed sequencer kept only 0.17 ns of setup slack against the 2.5 ns clock-to-output of its SDC (2.23 ns at slow); 0.5 gives 0.25 ns. Synthesis merges the identical registers of en_din[1], en_din[2], en_rout and en_rsum into one set-type flip-flop that drives four outputs, and that path is the worst. `MATCH_CELL_FOOTPRINT = 0` in the design's configuration changed nothing, because the platform's configuration sets it afterwards.
+
+**Residue table with three columns.** The convert deck writes the output for the datasheet's residue plot after `set wr_singlescale`, so the file holds `time outp outn`, not a time column for each vector. The datasheet generator reads either form and fails on any other width.
+
+**Bow test of the INL measurement too tight.** A first test asked for the INL peak of a quadratic bow within 16 codes of mid-scale and failed, because the bow is flat at its top and one hit moves the peak far along it. The test checks the INL value at code 512 instead.
+
+**Step run stopped at its first time point.** At ss_cold the model's MDAC step aborted at 1.2e-16 s with "timestep too small" at node vcm, under the HSPICE compatibility mode that sign-off's setup turns on. A looser reltol, gear integration and rshunt did not help, and at reltol 1e-3 one run hung for 15 minutes. `.option cshunt=1e-18` (1 aF from every node to ground) fixed it at every corner with slew and tau unchanged, and every block run now has a 300 s limit. Without the compatibility mode the operating point failed outright at ss_cold.
+
+**A PWL altered from .control gets no breakpoints.** The first step deck altered a constant PWL on the node that opens C2's switches. ngspice then stepped over its edges, and the run either aborted at the window end or never stepped at all. The step deck defines that source itself.
+
+**Comparator threshold read through the wrong source.** Through the comparator bench's 2 kOhm and 250 fF, the comparators' kickback raised the threshold by about 14 mV (214 mV at tt). In the converter both comparators hang on the MDAC outputs, which look like 4.4 kOhm and about 1.1 pF, and there the threshold is 200 mV at tt. The model's comparator deck uses that source and reads the threshold from the voltage at the comparator inputs.
+
+**Supply bench drove the switch gates past the rails.** The supply deck set the hold node to vdd instead of 1, so the static gate expressions put 3.24 V on C2's output switch and -1.44 V on its vcm switch, with 1.8 times the supply ripple on them. The node is now 1; the worst rejection of ten samples at tt moved from 53.5 to 53.46 dB.
+
+**Low OTA gain refused instead of carried.** The first parameter fit stopped with an error when the OTA's gain fell below 60 dB, so a circuit slip that costs gain gave no model figure at all. The fit now carries any gain above 20 dB into the model, whose INL row then judges it.
