@@ -9,9 +9,11 @@ vwindow window 0 pwl(0 0 10n 0 10.2n 1 15n 1 15.2n 0)
 rinp vinp vcm 1k
 rinn vinn vcm 1k
 
-* Every node gets 1 aF to ground. Without it the transient stopped at its first time point at
-* ss_cold (timestep too small at vcm).
-.option reltol=1e-4 cshunt=1e-18
+* Every node gets 1 fF to ground. With none, and with 1 aF or 0.1 fF, the transient stopped at
+* one corner or another at its first time point (timestep too small at vcm), and with the
+* cascode-bias fault more often. 1 fF lets every corner run, with and without the fault, and
+* makes tau 1 to 2.5 % longer than 1 aF did.
+.option reltol=1e-4 cshunt=1e-15
 
 .control
 set num_threads=1

@@ -14,7 +14,16 @@ rinn vinn vcm 1k
 .control
 set num_threads=1
 set wr_singlescale
-dc vtarget -0.95 0.95 0.1
+
+* Each half runs outward from the centre, so every point starts from its neighbour's solution.
+* Started at -0.95 V, the sweep of an OTA that is short of gain stopped on a point it could not
+* converge (ss_cold, hsa mode).
+dc vtarget -0.05 -0.95 -0.1
+let vo = v(outp)-v(outn)
+let vx = v(sump)-v(sumn)
+wrdata transfer.txt vo vx
+set appendwrite
+dc vtarget 0.05 0.95 0.1
 let vo = v(outp)-v(outn)
 let vx = v(sump)-v(sumn)
 wrdata transfer.txt vo vx

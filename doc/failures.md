@@ -129,7 +129,7 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 
 **Bow test of the INL measurement too tight.** A first test asked for the INL peak of a quadratic bow within 16 codes of mid-scale and failed, because the bow is flat at its top and one hit moves the peak far along it. The test checks the INL value at code 512 instead.
 
-**Step run stopped at its first time point.** At ss_cold the model's MDAC step aborted at 1.2e-16 s with "timestep too small" at node vcm, under the HSPICE compatibility mode that sign-off's setup turns on. A looser reltol, gear integration and rshunt did not help, and at reltol 1e-3 one run hung for 15 minutes. `.option cshunt=1e-18` (1 aF from every node to ground) fixed it at every corner with slew and tau unchanged, and every block run now has a 300 s limit. Without the compatibility mode the operating point failed outright at ss_cold.
+**Step run stopped at its first time point.** At ss_cold the model's MDAC step aborted at 1.2e-16 s with "timestep too small" at node vcm, under the HSPICE compatibility mode that sign-off's setup turns on. A looser reltol, gear integration and rshunt did not help, and at reltol 1e-3 one run hung for 15 minutes. `.option cshunt=1e-18` (1 aF from every node to ground) fixed it at every corner with slew and tau unchanged (later raised to 1 fF, below), and every block run now has a 300 s limit. Without the compatibility mode the operating point failed outright at ss_cold.
 
 **A PWL altered from .control gets no breakpoints.** The first step deck altered a constant PWL on the node that opens C2's switches. ngspice then stepped over its edges, and the run either aborted at the window end or never stepped at all. The step deck defines that source itself.
 
@@ -138,3 +138,5 @@ Each entry is a failure met while the circuit was brought up and drawn, with its
 **Supply bench drove the switch gates past the rails.** The supply deck set the hold node to vdd instead of 1, so the static gate expressions put 3.24 V on C2's output switch and -1.44 V on its vcm switch, with 1.8 times the supply ripple on them. The node is now 1; the worst rejection of ten samples at tt moved from 53.5 to 53.46 dB.
 
 **Low OTA gain refused instead of carried.** The first parameter fit stopped with an error when the OTA's gain fell below 60 dB, so a circuit slip that costs gain gave no model figure at all. The fit now carries any gain above 20 dB into the model, whose INL row then judges it.
+
+**Cascode-bias fault lost in a failed sweep.** Under the planted cascode-bias slip the model bench stopped at ss_cold instead of printing its INL, so sign-off counted the row as unmeasured rather than failed. The transfer sweep started at -0.95 V, where the weakened OTA's servo could not converge; it now runs outward from the centre in two halves, so each point starts from its neighbour, and the normal figures are unchanged. The MDAC step then failed at its first time point (timestep too small at vcm), at ss_cold under the fault and, once the deck was changed, at tt without it. The 1 aF shunt that had fixed it before was not enough. Starting the comparators' output latches decided with an `.ic` helped at one corner and broke another, so it was dropped; a shunt of 1 fF on every node lets every corner run, with and without the fault, and makes tau 1 to 2.5 % longer than 1 aF did (slew within 0.5 %).
