@@ -7,10 +7,10 @@ of the plan). Each finding below has a concrete failing case, and the plan was f
 column names what covers the finding in this tree, what kind of check it is (a row of the
 project's own configuration, a locked row, or a bench run by hand) and what it showed.
 
-Unless a cell says otherwise, a figure comes from CI's ``signoff run signoff/areflip.toml`` on
-commit 668edbf, the run that CI makes (SIGNOFF OPEN), in which the MDAC core (OTA, CMFB, both capacitor pairs and
+Unless a cell says otherwise, a figure comes from ``signoff run signoff/areflip.toml`` on
+commit 71d825d, the run that CI makes, run in place by ``make check`` (SIGNOFF PASS), in which the MDAC core (OTA, CMFB, both capacitor pairs and
 their switches) is the extracted layout and the comparators, bias and phase generator are
-schematic. "make corners", "make mc" and "make crossings" name the runs of those targets whose
+schematic, and the model takes its parameters from block runs on that core. "make corners", "make mc" and "make crossings" name the runs of those targets whose
 output is in ``results/``, on the same circuit.
 
 .. list-table::
@@ -45,6 +45,11 @@ output is in ``results/``, on the same circuit.
        devices in another deck, so these are not the offsets of the conversion runs. Locked row
        ``conversion_mismatch``: 3 LSB worst of five samples against 6 LSB; "make mc"
        (30 samples): worst 8 LSB, 5 of 120 conversions beyond 6 LSB, every error an offset with a spread of 3.05 LSB (finding 19).
+       A model run with the OTA's offset raised by 3 mV (the tt transfer of the model bench
+       shifted by 3 mV, run by hand in ``build/hand``) converts the four inputs to 37, 383, 575
+       and 914 instead of 32, 377, 569 and 908, 5 to 6 LSB, more than the finding's 4 LSB
+       because the summing node's island is 418 fF and not the planned 170 fF, and because each
+       amplify phase adds the offset again (finding 19).
    * - 3
      - The phase generator accepted enables up to 3 ns after the edge with a window of 1 to
        4 ns. At ff_hot C3's sampling switch closed again after the window; with enables at
@@ -107,8 +112,11 @@ output is in ``results/``, on the same circuit.
        step 4, and sized at the fastest condition (finding 13); the ramp rises into an inv_2,
        whose low threshold shortens the slow corners.
      - Project row ``enable_margin`` (convert, least over the frame, every corner and input):
-       1.64 to 1.73 ns at ff_hot, 2.73 to 2.86 ns at tt, 5.01 to 5.15 ns at ss_cold ("make
-       corners"), met. Project row ``phasegen_enable_margin`` (enables 3 ns after clk_seq):
+       with the 3 ns clock-to-output of the first benches, 1.64 to 1.73 ns at ff_hot, 2.73 to
+       2.86 ns at tt and 5.01 to 5.15 ns at ss_cold ("make corners"); rechecked with the routed
+       sequencer's clock-to-output from the flow (2.15 ns at 1.7 V, 1.10 ns at 1.8 V, 1.05 ns at
+       1.9 V where d_cosim allows no less than its own 1 ns against the flow's 0.72 ns), 3.42 ns
+       at ff_hot, 4.59 to 4.63 ns at tt and 5.91 to 5.97 ns at ss_cold, met. Project row ``phasegen_enable_margin`` (enables 3 ns after clk_seq):
        3.22 ns at tt, 5.55 ns at ss_cold and 1.81 ns at ff_hot, met. The race on the earlier circuit is kept as two cases of the margin
        measurement (``tests/cases/phasegen_race_ff_hot.txt`` and ``phasegen_race_ff_cold.txt``,
        its gates with enables 4 and 3 ns after clk_seq): -0.77 ns at ff_hot and +0.20 ns at ff,
@@ -171,8 +179,9 @@ output is in ``results/``, on the same circuit.
      - blocks the design
      - The window is sized at that crossing, and the crossing is run.
      - "make crossings": convert at ff, -20 C, 1.9 V gives 32, 377, 569 and 908 with an enable
-       margin of 1.35 to 1.39 ns; the phasegen bench there reads 1.44 ns. Project row
-       ``enable_margin`` at every corner (finding 8).
+       margin of 1.35 to 1.39 ns with the 3 ns clock-to-output; the phasegen bench there reads
+       1.44 ns. That crossing has not been rerun with the flow's clock-to-output, which is
+       shorter and so widens the margin. Project row ``enable_margin`` at every corner (finding 8).
    * - 14
      - A pair-B residue case that starts from ± 0.8 V must use D = ± 1, and then V - D·Vref = 0,
        so pair B's output does not move and its settling is never tested.
@@ -194,8 +203,15 @@ output is in ``results/``, on the same circuit.
        netlist and prints the worst coupling from either summing node to either output, each
        pair on its own): 0.0176 fF against 0.05 fF, met. The first drawing had 0.086 fF
        from MIM bottom contacts facing the next pair's top plates (Design failures, "Bottom
-       contact facing the next top plate"). The model
-       and the agreement bench that carry it are not built yet (``signoff/pending``).
+       contact facing the next top plate"). The model reads the coupling of each pair from the
+       extraction (0.0142 fF pair A, 0.0123 fF pair B, means of the two sides) and keeps it as a
+       capacitor of its own between the summing island and the output, whose charge it carries
+       through every phase. Runs of the model by hand with the tt parameters (``build/hand``)
+       show what lumping would hide: 1.25 fF as coupling gives INL 0.85 LSB and 33 for -0.75 V,
+       the same 1.25 fF lumped into the island gives 0.11 LSB and 32; ``tests/model.test`` keeps
+       that case (33 with 1.25 fF, 32 with half of it or lumped). Locked row
+       ``model_agreement``: the same code on eleven of the twelve conversions and 1 LSB at
+       ss_cold, +0.62 V (908 against 909), met; INL 0.10 to 0.16 LSB at the three corners.
    * - 16
      - At 68.2 dB, 1/(A·beta) is 0.104 % and the budget sums to 0.154 %, and the crossings ran only
        each block's shortest bench, so the residue row was never run where it fails.
