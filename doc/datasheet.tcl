@@ -571,6 +571,96 @@ proc sheet::status {row items shown} {
     return [expr {$met ? "met (stretch)" : "not met (stretch)"}]
 }
 
+# Rows that a longer run outside CI also measures, by row name: its make target, its record
+# in results/ and the samples beyond the limit. The record names only its worst sample, so
+# the samples beyond the limit are typed in from that run's folder (build/sim/mc).
+set sheet::longer {
+    conversion_mismatch {target {make mc} record results/mc.txt beyond {26 27}}
+}
+
+# A row's line in a longer run's record, with the samples counted from its mismatch conversions:
+#   row NAME, missed on the schematic: 8 LSB (at most 6) at tt vin=-0.75 sample 27; 120 values from 0 to 8, 5 outside
+proc sheet::record {path name} {
+    set stream [open [need_file $path]]
+    set lines [split [read $stream] \n]
+    close $stream
+    set inputs 0
+    set found {}
+    foreach line $lines {
+        if {[regexp {^convert \S+ vin=\S+ mismatch: } $line]} {
+            incr inputs
+        } elseif {[string match "row $name,*" $line]} {
+            lappend found $line
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path has [llength $found] lines for row $name, 1 expected"
+    }
+    set line [lindex $found 0]
+    if {![regexp {^row \S+, (met|missed) on the [^:]+: (\S+) (\S+) \((at most|at least) (\S+)\) at ([^;]+); (\d+) values from (\S+) to (\S+)(?:, (\d+) outside)?$} \
+            $line -> status worst unit bound limit where values least greatest outside]} {
+        error "$path: unparsed line: $line"
+    }
+    foreach number [list $worst $limit $least $greatest] {
+        if {![string is double -strict $number]} {
+            error "$path: $number is not a number: $line"
+        }
+    }
+    if {!$inputs || $values % $inputs} {
+        error "$path: $values values of row $name do not divide among $inputs mismatch conversions"
+    }
+    if {$outside eq ""} {
+        set outside 0
+    }
+    if {($status eq "met") != ($outside == 0)} {
+        error "$path: row $name is $status with $outside values outside: $line"
+    }
+    dict create status $status worst $worst unit $unit limit $limit where $where least $least \
+        greatest $greatest samples [expr {$values / $inputs}] outside $outside
+}
+
+proc sheet::count_word {count} {
+    set words {one two three four five six seven eight nine ten eleven twelve}
+    expr {$count >= 1 && $count <= 12 ? [lindex $words $count-1] : $count}
+}
+
+# Figure, where, range, status and run of a row, with a longer run's figures beside the sign-off
+# run's where the row has one
+proc sheet::longer_cells {row cells} {
+    variable longer
+    set name [dict get $row name]
+    if {![dict exists $longer $name]} {
+        return $cells
+    }
+    lassign $cells value where range status run
+    set target [dict get $longer $name target]
+    set path [dict get $longer $name record]
+    set beyond [dict get $longer $name beyond]
+    set record [record $path $name]
+    set samples [dict get $record samples]
+    set unit [dict get $record unit]
+    if {![regexp {sample (\d+)$} [dict get $record where] -> worst_sample]
+            || ([dict get $record status] eq "missed" && $worst_sample ni $beyond)} {
+        error "$path: the worst of row $name is not among the samples beyond its limit, $beyond"
+    }
+    set own [expr {$status eq "met" ? "met" : "not met"}]
+    if {![string is integer -strict [toml::get $row samples]]} {
+        error "row $name has no sample count"
+    }
+    set value "$own in the [count_word [dict get $row samples]] seeds of the sign-off run ($value)"
+    set worst "worst [number [dict get $record worst]] $unit"
+    if {[dict get $record status] eq "missed"} {
+        append value "; missed in the $samples samples of $target ($worst,\
+            samples [join_words $beyond] beyond [number [dict get $record limit]] $unit)"
+        set status "missed in $samples samples"
+    } else {
+        append value "; met in the $samples samples of $target ($worst)"
+    }
+    set where "$where; $target: [dict get $record where]"
+    set range "$range; $target: [number [dict get $record least]] to [number [dict get $record greatest]]"
+    return [list $value $where $range $status "$run; $target ($path)"]
+}
+
 proc sheet::cell {text} {
     string map {| \\|} $text
 }
@@ -608,8 +698,10 @@ proc sheet::rows {rows tables folder run} {
             problem "row $name: $seen"
             set seen "unknown"
         }
+        lassign [longer_cells $row [list $value $where $range [status $row $items $entry] $run]] \
+            value where range status row_run
         lappend lines "| [cell $about] (`$name`) | [cell [limit $row]] | [cell $value] | [cell $where] |\
-            [cell $range] | [cell $run_at] | [cell $seen] | [cell [status $row $items $entry]] | [cell $run] |"
+            [cell $range] | [cell $run_at] | [cell $seen] | [cell $status] | [cell $row_run] |"
     }
     return $lines
 }
@@ -968,7 +1060,7 @@ Two dynamic comparators at ±Vref/4 give a 1.5-bit digit D of -1, 0 or +1 in eve
 
 ## Figures
 
-Every figure comes from @RUN@, with the verdicts @VERDICTS@. A figure is the worst over the corners and samples that the row runs, the Where column gives the run that set it and the Range column the spread over all runs. The View column says what each bench simulated, read from its testbench and the sign-off configuration. An extracted cell is its drawn layout with the wiring capacitance that Magic extracts, and a schematic cell is its xschem netlist. Model rows come from the real-number model, and the logic rows from RTL or the routed sequencer. Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. A row's description is the specification's own wording, so where it says schematic and the View column says extracted, the figure comes from the extracted core.
+Every figure comes from @RUN@, with the verdicts @VERDICTS@; a row whose Run column also names a longer run gives that run's figures beside them. A figure is the worst over the corners and samples that the row runs, the Where column gives the run that set it and the Range column the spread over all runs. The View column says what each bench simulated, read from its testbench and the sign-off configuration. An extracted cell is its drawn layout with the wiring capacitance that Magic extracts, and a schematic cell is its xschem netlist. Model rows come from the real-number model, and the logic rows from RTL or the routed sequencer. Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. A row's description is the specification's own wording, so where it says schematic and the View column says extracted, the figure comes from the extracted core.
 
 ### Rows of the specification
 

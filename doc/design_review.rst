@@ -261,7 +261,7 @@ Finding 19 came from the project's own runs ("make mc") after the core was drawn
        2.87 mV), but the code's offset is 1.66 times the held value's (correlation 0.99): each
        amplify phase adds the OTA's offset again, about 1.4 Vos in all, which the plan's factor
        left out.
-     - degrades conversion_mismatch
+     - misses conversion_mismatch (2 of 30 samples)
      - Not fixed. Each sample meets the 6 LSB of ``conversion_mismatch`` with a probability of
        about 0.95 at this spread, so five samples pass with about 0.77. Halving it needs about
        four times the input pair and mirror area, or auto-zeroing the OTA while pair A tracks,

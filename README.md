@@ -65,7 +65,7 @@ Unless a row says otherwise, a figure comes from `signoff run signoff/areflip.to
 |---|---|---|---|---|
 | Conversion at tt, worst code error | 3 LSB | 1 LSB (codes 32, 377, 569, 908 for 32, 377, 569, 909) | convert | extracted core |
 | Conversion at every corner | 3 LSB | 1 LSB at tt, ss_cold and ff_hot (32, 377, 569, 908 at each) | convert | extracted core |
-| Conversion with mismatch, five samples, offset not removed | 6 LSB | 3 LSB | convert | extracted core |
+| Conversion with mismatch, offset not removed | 6 LSB | met in the five seeds of the sign-off run (3 LSB); missed in the 30 samples of `make mc` (worst 8 LSB, samples 26 and 27 beyond 6 LSB) | convert | extracted core |
 | Power at tt | 0.8 mW | 0.356 mW (sequencer not included) | convert | extracted core |
 | Least enable margin over the frame, with the routed sequencer's clock-to-output (own row) | 1 ns | 4.59 ns tt, 5.91 ns ss_cold, 3.42 ns ff_hot | convert | extracted core |
 | INL with C2 and C4 0.5 % large | 1.2 LSB | 0.121 tt, 0.100 ss_cold, 0.159 ff_hot | model | model |
@@ -115,13 +115,13 @@ The planted faults each fail their row: cascode_bias_slip (the NMOS cascode bias
 | make corners, ff_hot | 1 LSB | 32, 377, 569, 908 | 1.64 to 1.73 ns |
 | make crossings, ff at -20 C, 1.9 V | 1 LSB | 32, 377, 569, 908 | 1.35 to 1.39 ns |
 
-In the 30 mismatch samples of `make mc` the worst code error is 8 LSB (sample 27: 24, 370, 562, 901), and 5 of the 120 conversions (samples 26 and 27) are beyond the 6 LSB that `conversion_mismatch` allows its five samples. Every sample's errors are an offset: its fitted gain is within 0.1 % of 1, and the offset has a mean of +0.05 LSB and a spread (standard deviation) of 3.05 LSB, from -7.7 to +5.3 LSB. That is 1.5 times what the plan's offset budget gave; why, and what would halve it, is finding 19 of the Design review (`doc/design_review.rst`), and the spread is listed in `signoff/pending`.
+In the 30 mismatch samples of `make mc` the worst code error is 8 LSB (sample 27: 24, 370, 562, 901), and 5 of the 120 conversions (samples 26 and 27) are beyond the specification's 6 LSB. Every sample's errors are an offset: its fitted gain is within 0.1 % of 1, and the offset has a mean of +0.05 LSB and a spread (standard deviation) of 3.05 LSB, from -7.7 to +5.3 LSB. That is 1.5 times what the plan's offset budget gave; why, and what would halve it, is finding 19 of the Design review (`doc/design_review.rst`), and the spread is listed in `signoff/pending`.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges that CI does not run, and the four conversions at the fastest of them; it writes `results/crossings.txt`. What each crossing showed is in the Design review, section Crossings. Two rows miss there and are listed in `signoff/pending`: the OTA gain at ss, 85 C, 1.7 V with the low resistor corner (69.1 dB against 70.6; the residue there is 0.102 % against 0.15 %), and the strobe at ss, -20 C, 1.7 V with the low passive corner (2.6 times the comparator's decision time against 3).
 
-Rows that are not met are listed in `signoff/pending`, which CI prints: the two crossings above and the spread of the 30 mismatch samples. Every row of the specification is built and met in the sign-off run.
+Rows that are not met are listed in `signoff/pending`, which CI prints: the two crossings above and the spread of the 30 mismatch samples. Every row of the specification is built, and every row but the mismatch row is met.
 
 ## Running
 

@@ -34,7 +34,7 @@ Two dynamic comparators at ±Vref/4 give a 1.5-bit digit D of -1, 0 or +1 in eve
 
 ## Figures
 
-Every figure comes from sign-off run of commit 71d825d, make check in place, with the verdicts SIGNOFF PASS for the converter and SIGNOFF PASS for the drawn core. A figure is the worst over the corners and samples that the row runs, the Where column gives the run that set it and the Range column the spread over all runs. The View column says what each bench simulated, read from its testbench and the sign-off configuration. An extracted cell is its drawn layout with the wiring capacitance that Magic extracts, and a schematic cell is its xschem netlist. Model rows come from the real-number model, and the logic rows from RTL or the routed sequencer. Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. A row's description is the specification's own wording, so where it says schematic and the View column says extracted, the figure comes from the extracted core.
+Every figure comes from sign-off run of commit 71d825d, make check in place, with the verdicts SIGNOFF PASS for the converter and SIGNOFF PASS for the drawn core; a row whose Run column also names a longer run gives that run's figures beside them. A figure is the worst over the corners and samples that the row runs, the Where column gives the run that set it and the Range column the spread over all runs. The View column says what each bench simulated, read from its testbench and the sign-off configuration. An extracted cell is its drawn layout with the wiring capacitance that Magic extracts, and a schematic cell is its xschem netlist. Model rows come from the real-number model, and the logic rows from RTL or the routed sequencer. Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. A row's description is the specification's own wording, so where it says schematic and the View column says extracted, the figure comes from the extracted core.
 
 ### Rows of the specification
 
@@ -42,7 +42,7 @@ Every figure comes from sign-off run of commit 71d825d, make check in place, wit
 |---|---|---|---|---|---|---|---|---|
 | Conversion of -0.75, -0.21, +0.09 and +0.62 V differential, worst code error, schematic, typical corner (`conversion_typical`) | at most 3 LSB | 1 LSB | tt vin=0.62 | 0 to 1 | tt | extracted core, schematic phase generator, bias and comparators, RTL sequencer co-simulated | met | sign-off run of commit 71d825d, make check in place |
 | Conversion of the four DC inputs, worst code error, schematic, every corner (`conversion`) | at most 3 LSB | 1 LSB | tt vin=0.62 | 0 to 1 | tt, ss_cold, ff_hot | extracted core, schematic phase generator, bias and comparators, RTL sequencer co-simulated | met | sign-off run of commit 71d825d, make check in place |
-| Conversion of the four DC inputs with mismatch, worst code error, offset not removed (`conversion_mismatch`) | at most 6 LSB | 3 LSB | tt vin=0.62 sample 1 | 0 to 3 | tt | extracted core, schematic phase generator, bias and comparators, RTL sequencer co-simulated | met | sign-off run of commit 71d825d, make check in place |
+| Conversion of the four DC inputs with mismatch, worst code error, offset not removed (`conversion_mismatch`) | at most 6 LSB | met in the five seeds of the sign-off run (3 LSB); missed in the 30 samples of make mc (worst 8 LSB, samples 26 and 27 beyond 6 LSB) | tt vin=0.62 sample 1; make mc: tt vin=-0.75 sample 27 | 0 to 3; make mc: 0 to 8 | tt | extracted core, schematic phase generator, bias and comparators, RTL sequencer co-simulated | missed in 30 samples | sign-off run of commit 71d825d, make check in place; make mc (results/mc.txt) |
 | Supply power over a whole conversion frame (`power`) | at most 0.8 mW | 0.356 mW | tt vin=0.62 |  | tt | extracted core, schematic phase generator, bias and comparators, RTL sequencer co-simulated | met | sign-off run of commit 71d825d, make check in place |
 | Residue error at the end of each 100 ns amplify phase for a +-0.8 V residue, finite gain and settling, extracted MDAC (`residue_error`) | at most 0.15 % | 0.0699 % | ff_hot | 0.0505 to 0.0699 | tt, ss_cold, ff_hot | extracted core, schematic phase generator, bias and comparators | met | sign-off run of commit 71d825d, make check in place |
 | OTA differential loop phase margin, amplify configuration, extracted MDAC (`phase_margin`) | at least 60 degrees | 71.9 degrees | ff_hot | 71.9 to 73 | tt, ss_cold, ff_hot | extracted core, schematic bias and comparators | met | sign-off run of commit 71d825d, make check in place |
@@ -103,7 +103,7 @@ Rows not met and parts not built yet are listed here as the project's pending li
 |---|---|
 | crossing_ota_gain | 69.1 dB against 70.6 at ss, 85 C, 1.7 V with the low resistor corner, where the cascode biases drop less across their res_high_po resistors (71.2 dB at ss, 85 C with the high corner); the residue there is 0.102 % against 0.15 %, so the row the gain serves is met (schematic OTA in bench ota_gain, extracted core in bench residue) |
 | crossing_strobe_width | 8.5 ns, 2.6 times the comparator's 3.3 ns decision time at 1 mV, against the three times the strobe rows ask at the corners, at the ss corner with low resistance and capacitance; the strobe follows the RC and the decision the transistors (bench phasegen, schematic) |
-| mc_offset_spread | converter offset spread 3.05 LSB (4.8 mV) and worst 8 LSB in 30 samples at tt, extracted core, against 2 LSB from the plan's budget: the amplify phases add the OTA's offset again (1.4 Vos on top of the hold's 2.2 Vos) while the OTA itself is on its 1.4 mV budget (1.33 mV, 30 samples); each sample meets the 6 LSB of conversion_mismatch with a probability of about 0.95 |
+| mc_offset_spread | converter offset spread 3.05 LSB (4.8 mV) in 30 samples at tt, extracted core, against 2 LSB from the plan's budget, so the specification's mismatch row (conversion_mismatch, 6 LSB in every sample) is missed: 2 of 30 samples beyond 6 LSB, worst 8 LSB; the amplify phases add the OTA's offset again (1.4 Vos on top of the hold's 2.2 Vos) while the OTA itself is on its 1.4 mV budget (1.33 mV, 30 samples) |
 
 ## Plots
 
