@@ -616,7 +616,7 @@ proc sheet::record {path name} {
         error "$path: row $name is $status with $outside values outside: $line"
     }
     dict create status $status worst $worst unit $unit limit $limit where $where least $least \
-        greatest $greatest samples [expr {$values / $inputs}] outside $outside
+        greatest $greatest samples [expr {$values / $inputs}]
 }
 
 proc sheet::count_word {count} {
@@ -698,8 +698,12 @@ proc sheet::rows {rows tables folder run} {
             problem "row $name: $seen"
             set seen "unknown"
         }
-        lassign [longer_cells $row [list $value $where $range [status $row $items $entry] $run]] \
-            value where range status row_run
+        set cells [list $value $where $range [status $row $items $entry] $run]
+        if {[catch {longer_cells $row $cells} cells]} {
+            problem "row $name: $cells"
+            set cells [list $value $where $range "unknown: its longer run's record could not be read" $run]
+        }
+        lassign $cells value where range status row_run
         lappend lines "| [cell $about] (`$name`) | [cell [limit $row]] | [cell $value] | [cell $where] |\
             [cell $range] | [cell $run_at] | [cell $seen] | [cell $status] | [cell $row_run] |"
     }
