@@ -104,6 +104,8 @@ Rows not met and parts not built yet are listed here as the project's pending li
 | crossing_ota_gain | 69.1 dB against 70.6 at ss, 85 C, 1.7 V with the low resistor corner, where the cascode biases drop less across their res_high_po resistors (71.2 dB at ss, 85 C with the high corner); the residue there is 0.102 % against 0.15 %, so the row the gain serves is met (schematic OTA in bench ota_gain, extracted core in bench residue) |
 | crossing_strobe_width | 8.5 ns, 2.6 times the comparator's 3.3 ns decision time at 1 mV, against the three times the strobe rows ask at the corners, at the ss corner with low resistance and capacitance; the strobe follows the RC and the decision the transistors (bench phasegen, schematic) |
 | mc_offset_spread | converter offset spread 3.05 LSB (4.8 mV) in 30 samples at tt, extracted core, against 2 LSB from the plan's budget, so the specification's mismatch row (conversion_mismatch, 6 LSB in every sample) is missed: 2 of 30 samples beyond 6 LSB, worst 8 LSB; the amplify phases add the OTA's offset again (1.4 Vos on top of the hold's 2.2 Vos) while the OTA itself is on its 1.4 mV budget (1.33 mV, 30 samples) |
+| column_of_sixteen | a column of sixteen converters on a resistive supply grid: not built; no bench runs more than one converter |
+| gain_calibration | calibration of the OTA's finite-gain error: not built; the sequencer and the model carry no calibration |
 
 ## Plots
 
